@@ -13,7 +13,7 @@ xrx pd out range iref vdd 0 receiver
 cpd_c pd_c 0 500f
 ipd_c pd_c 0 dc 0 ac 1
 xcore_c pd_c vref_c vc_c vb_c in_held range gm_c gm_c gr_c gr_c vdd 0 ccii_core
-xbias_c iref_c vb_c vc_c vref_c va_c va_c vdd 0 bias
+xbias_c iref_c vb_c vref_c va_c va_c vdd 0 bias
 iref_c iref_c 0 dc 10u
 rrefsrc_c iref_c 0 10meg
 vhold in_held 0 dc 1

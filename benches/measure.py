@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Post-processing of the receiver benches: overshoot, PRBS errors, settling, loop gain."""
-
 import argparse
 import math
 import os
@@ -102,6 +100,29 @@ def overshoot_pct(time, output, stimulus, settle_share=0.1, guard_share=0.02):
         inside = (time >= start) & (time <= stop)
         excursion = np.max((output[inside] - after) * math.copysign(1.0, step))
         worst = max(worst, 100.0 * max(0.0, float(excursion)) / abs(step))
+    return worst
+
+
+def tail_pct(time, output, stimulus, delay=20e-9, settle_share=0.1):
+    """Worst distance from the final level `delay` after each edge, in percent of the step.
+
+    The final level is the mean of the last tenth before the next edge, the
+    level before an edge the mean of the last tenth before it.
+    """
+    edges = edge_times(time, stimulus)
+    worst = 0.0
+    for number, (start, _) in enumerate(edges):
+        stop = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
+        previous = edges[number - 1][0] if number else time[0]
+        if start + delay >= stop:
+            raise MeasureError(f"edge at {start:.4g} s is followed too soon by the next")
+        before = window_mean(time, output, start - settle_share * (start - previous), start)
+        final = window_mean(time, output, stop - settle_share * (stop - start), stop)
+        step = final - before
+        if abs(step) < 1e-9:
+            raise MeasureError(f"no step at {start:.4g} s")
+        value = float(np.interp(start + delay, time, output))
+        worst = max(worst, 100.0 * abs(value - final) / abs(step))
     return worst
 
 
@@ -245,6 +266,11 @@ def run_step(folder):
         value = overshoot_pct(column(table, "time", path), column(table, "v(out)", path),
                               column(table, "v(light)", path))
         print(f"overshoot{range_name}_pct = {value:.3f}")
+        path = os.path.join(folder, f"tail{range_name}.txt")
+        table = read_table(path)
+        value = tail_pct(column(table, "time", path), column(table, "v(out)", path),
+                         column(table, "v(long)", path))
+        print(f"tail{range_name}_pct = {value:.4f}")
 
 
 def run_prbs(folder, preamble=PRBS_PREAMBLE, bits=PRBS_BITS, bit_period=PRBS_BIT):

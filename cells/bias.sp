@@ -1,12 +1,14 @@
-.subckt bias IREF VB VC VREF VREF_DRIVE VREF_SENSE VDD VSS
+.subckt bias IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS
 
 * VB
-* IREF and VB are one net in layout. A subcircuit cannot join two of its pins
-* without a device, so one square of rppd sits between the diode's drain and
-* the gates. It carries only gate current.
-xmb IREF VB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1  ; reference unit, M8 is 100 of these
-xrb IREF VB VSS rppd w=2u l=2u b=0
-xcb VB VDD cap_cmim w=32u l=32u                     ; 1.5 pF, holds VB against M8's gate-drain kick
+* IREF is multiplied by twenty before it sets VB, so the diode that holds M8's
+* gate runs at 200 uA and recovers from M8's gate-drain kick within a few ns.
+xmi IREF IREF VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1        ; takes IREF from the pin
+xmi_copy nref IREF VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+xni nref nref VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+xni_twenty VB nref VSS VSS sg13_hv_nmos w=40u l=1u ng=20
+xmb VB VB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20          ; twenty bias units, M8 is 100 of these
+xcb VB VDD cap_cmim w=32u l=32u                            ; 1.5 pF
 xwb VB VSS cparasitic c=20f
 
 * VREF REFERENCE
@@ -21,7 +23,7 @@ xcls ls VSS cap_cmim w=82u l=82u                    ; 10 pF, filters R_REF, xmr 
 * VREF below 150 Ohm up to where the decoupling takes over.
 xmp VREF_DRIVE VB VDD VDD sg13_hv_pmos w=6u l=0.5u ng=3     ; three units, 30 uA
 xmf VREF_DRIVE ls VREF VSS sg13_hv_nmos w=60u l=1u ng=6     ; weak inversion for gm, 0.26 V of VDS left at 40 uA
-xms VREF VREF_SENSE VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2   ; sinks 70 to 280 uA, VGS keeps xmf saturated
+xms VREF VREF_SENSE VSS VSS sg13_hv_nmos w=8u l=1.5u ng=2   ; sinks 70 to 280 uA, VGS keeps xmf saturated
 xcz VREF_DRIVE zero cap_cmim w=52u l=52u                    ; 4 pF
 xrz zero VSS VSS rppd w=1u l=432u b=0                       ; 110 kOhm
 xwa VREF_DRIVE VSS cparasitic c=10f
@@ -36,12 +38,5 @@ xcd3 VREF damp cap_cmim w=82u l=82u
 xcd4 VREF damp cap_cmim w=82u l=82u
 xrv damp VSS VSS rppd w=10u l=3.6u b=0              ; 100 Ohm
 xwr VREF VSS cparasitic c=20f
-
-* VC
-xmc VC VB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1     ; one unit, 10 uA
-xnc VC VC vc_foot VSS sg13_hv_nmos w=4u l=1u ng=1   ; set with the flip mirror's M7c
-xrc vc_foot VSS VSS rppd w=2u l=425u b=0            ; 55 kOhm, balances the margins of M7 and M7c
-xcc VC VSS cap_cmim w=26u l=26u                     ; 1 pF
-xwc VC VSS cparasitic c=10f
 
 .ends bias

@@ -1,4 +1,4 @@
-.subckt ccii X Y OUT G_DRIVE G_SENSE HIGH VB VDD VSS
+.subckt ccii X Y OUT D G_DRIVE G_SENSE HIGH VB VDD VSS
 
 * INPUT PAIR
 * M1 follows G onto X and M2 copies it onto Y. Short L keeps node G fast, and
@@ -21,20 +21,18 @@ xr4 VDD S4 VSS rppd w=2u l=10u b=0
 
 * SOURCE RESISTOR
 * Five equal segments: RS_A alone on the 10 kOhm range, all five on the
-* 50 kOhm range. RS and R_REF are both rppd, so VREF/RS follows IREF.
+* 50 kOhm range. RS and R_REF are both rppd, so VREF/RS follows IREF. The
+* switch is wide because its resistance adds to RS_A on the 10 kOhm range
+* alone and would shift the dark output between ranges.
 xrs_a X RS_MID VSS rppd w=2u l=44u b=0
 xrs_b1 RS_MID RS_B1 VSS rppd w=2u l=44u b=0
 xrs_b2 RS_B1 RS_B2 VSS rppd w=2u l=44u b=0
 xrs_b3 RS_B2 RS_B3 VSS rppd w=2u l=44u b=0
 xrs_b4 RS_B3 VSS VSS rppd w=2u l=44u b=0
-xm_range RS_MID HIGH VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xm_range RS_MID HIGH VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8
 
 * START-UP
 * A trickle from VB lifts G off the rail once IREF is present.
 xm_start G_DRIVE VB VDD VDD sg13_hv_pmos w=1u l=10u
-
-* WIRE LOADS
-xw_d D VSS cparasitic c=10f
-xw_g G_SENSE VSS cparasitic c=5f
 
 .ends ccii

@@ -7,7 +7,7 @@
 xcore PD VREF VC VB TIA_DRIVE RANGE G_DRIVE_MAIN G_SENSE_MAIN
 + G_DRIVE_REPLICA G_SENSE_REPLICA VDD VSS ccii_core
 xtia TIA_DRIVE TIA_SENSE OUT VB RANGE VDD VSS tia
-xbias IREF VB VC VREF VREF_DRIVE VREF_SENSE VDD VSS bias
+xbias IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS bias
 .ends receiver_open
 
 * RECEIVER

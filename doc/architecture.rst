@@ -7,8 +7,8 @@ in IHP SG13G2 from sg13_hv MOS devices, rppd resistors and cap_cmim
 capacitors. A second-generation current conveyor (CCII) holds the photodiode
 cathode at VREF, so the shunt-feedback TIA behind it never sees the diode's
 500 fF. The conveyor carries a standing current I_S = VREF/RS, and a replica
-conveyor sinks the same current at the TIA input, so the dark output is the
-TIA's own V_GS on both ranges.
+conveyor's current, scaled by 1.25 in a flip mirror, is sunk at the TIA
+input, so the dark output is V_GS(M_TIA) plus RF I_S/4 on both ranges.
 
 ::
 
@@ -18,9 +18,9 @@ TIA's own V_GS on both ranges.
            |       |              |  IN       RF 50k     |
           RS      Y|              |     leg + TG (RANGE) |
            |       +---VREF---+   |                      |
-          VSS               [ccii replica]--[M6/M6c, M7/M7c]  sinks I_S at IN
+          VSS               [ccii replica]--[M6/M6c, M7/M7c]  sinks 1.25 I_S at IN
                                   |
-     IREF o-----[bias]-----VREF, VB, VC
+     IREF o-----[bias]-----VREF, VB
 
 Pins
 ----
@@ -31,8 +31,8 @@ Pin     Direction  Function
 PD      in         photodiode cathode (anode at VSS); photocurrent flows out
                    of the pin, 0 to 10 uA (RANGE low) or 0 to 50 uA (RANGE
                    high); held at VREF
-OUT     out        V_GS(M_TIA) in the dark, falling by Z_T times the
-                   photocurrent; 500 fF load
+OUT     out        V_GS(M_TIA) + 0.25 V in the dark, falling by Z_T
+                   times the photocurrent; 500 fF load
 RANGE   in         CMOS level; low selects 50 kOhm and I_S = 20 uA, high
                    selects 10 kOhm and I_S = 100 uA
 IREF    in         reference current, 10 uA drawn out of the pin
@@ -50,35 +50,39 @@ parent joins them by giving both one net.
 ==========  ============================================  ====================================
 Block       Ports                                         Contents
 ==========  ============================================  ====================================
-ccii        X Y OUT G_DRIVE G_SENSE HIGH VB VDD VSS       M1 source follower (source at X,
+ccii        X Y OUT D G_DRIVE G_SENSE HIGH VB VDD VSS     M1 source follower (source at X,
                                                           gate G_SENSE), M2 diode (source at
                                                           Y, gate and drain G_DRIVE), PMOS
-                                                          mirror M3 (diode) to M4 (feeds M2)
-                                                          and M5 (output), degeneration that
-                                                          sets the loop gain, RS_A 6 kOhm over
-                                                          RS_B 24 kOhm with an NMOS switch
-                                                          across RS_B at the VSS end (gate
-                                                          HIGH), start-up current from VB
+                                                          mirror M3 (diode, node D) to M4
+                                                          (feeds M2) and M5 (output),
+                                                          degeneration that sets the loop
+                                                          gain, RS_A 6 kOhm over RS_B
+                                                          24 kOhm with an NMOS switch across
+                                                          RS_B at the VSS end (gate HIGH),
+                                                          start-up current from VB
 ccii_core   PD VREF VC VB IN RANGE                        main ccii (X = PD, OUT into IN),
             G_DRIVE_MAIN G_SENSE_MAIN                     replica ccii (X on its own RS and a
-            G_DRIVE_REPLICA G_SENSE_REPLICA VDD VSS       500 fF matching capacitor), wide-
-                                                          swing flip mirror: M6 with cascode
-                                                          M6c (gates from M6c's drain) and M7
-                                                          with cascode M7c, both cascodes
-                                                          from VC (sinks at IN)
+            G_DRIVE_REPLICA G_SENSE_REPLICA VDD VSS       400 fF matching capacitor), wide-
+                                                          swing flip mirror with a 4 to 5
+                                                          ratio: M6 with cascode M6c (gates
+                                                          from M6c's drain) and M7 with
+                                                          cascode M7c (sinks at IN), and the
+                                                          cascode bias VC made from the
+                                                          replica's node D
 tia         IN GATE OUT VB RANGE VDD VSS                  M_TIA (gate GATE), M8 PMOS load from
                                                           VB, RF 50 kOhm with CF from OUT to
                                                           IN, the leg (TG at the IN end,
                                                           R_leg with C_leg), two inverters
                                                           that decode RANGE for the TG
-bias        IREF VB VC VREF VREF_DRIVE VREF_SENSE         PMOS diode on IREF, joined to VB by
-            VDD VSS                                       one square of rppd, a copy of IREF
-                                                          into R_REF (rppd, filtered by a
-                                                          cmim), a flipped voltage follower
-                                                          that holds VREF while sinking the Y
-                                                          currents, 5 pF on VREF and 40 pF
-                                                          damped by 100 Ohm, the cascode bias
-                                                          VC
+bias        IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS    PMOS diode on IREF, an NMOS mirror
+                                                          that multiplies IREF by twenty into
+                                                          the PMOS diode at VB (200 uA,
+                                                          1.5 pF), a unit copy into R_REF
+                                                          (rppd, filtered by a cmim), a
+                                                          flipped voltage follower that holds
+                                                          VREF while sinking the Y currents,
+                                                          5 pF on VREF and 40 pF damped by
+                                                          100 Ohm
 receiver    PD OUT RANGE IREF VDD VSS                     ccii_core, tia and bias with every
                                                           break port joined
 ==========  ============================================  ====================================
@@ -87,7 +91,8 @@ ccii_core keeps the break ports of both conveyors as pins, so that the loop
 bench can still open the conveyor loop once the core is drawn and extracted.
 The layout keeps each DRIVE and SENSE pair as two nets, and receiver.sp joins
 them. The conveyors take VB for a start-up current, so VB is a pin of
-ccii_core too.
+ccii_core too. VC is made inside the core and brought out only so that the
+benches can read it.
 
 Operating point
 ---------------
@@ -97,6 +102,14 @@ range and 6 kOhm on the 10 kOhm range, so I_S is 20 uA and 100 uA. VREF and
 RS are both rppd, so I_S follows IREF and not the sheet resistance. Since the
 photodiode cathode is X, M1 carries I_S + I_PD: 20 to 30 uA on the 50 kOhm
 range and 100 to 150 uA on the 10 kOhm range.
+
+The flip mirror sinks 1.25 I_S at IN while the main conveyor sources I_S,
+so the TIA carries I_S/4 out of IN in the dark. RF I_S/4 is 0.25 V on both
+ranges, so OUT rests 0.25 V above V_GS(M_TIA) and falls by at most 0.5 V at
+full scale, which keeps M_TIA saturated at fast and hot corners with low
+supply. Since the replica's current reaches IN multiplied by 1.25, its X
+carries 400 fF, so VREF noise and steps still reach IN alike from both
+conveyors.
 
 With RF I_S = 1.0 V on both ranges, a relative error of I_S (an X to Y
 offset, an RS error, a mirror ratio error) moves the dark output by nearly
@@ -113,11 +126,21 @@ peak of the loop gain stays near 0.4. The current gain 1 - R_in/RS is about
 0.99 on the 50 kOhm range and 0.95 on the 10 kOhm range.
 
 The flip mirror is a wide-swing one. A single cascode cannot hold M7 at
-M6's V_DS, because IN sits below V_GS6 and VC is fixed while I_S steps by
-five, so M6 gets its own cascode M6c from VC and the mirror gates are taken
-above it. M6 and M7 then share V_DS on both ranges.
+M6's V_DS, because IN sits below V_GS6 and I_S steps by five, so M6 gets its
+own cascode M6c and the mirror gates are taken above it. M6 and M7 then
+share V_DS on both ranges. A fixed VC cannot serve both currents, since M6c
+leaves saturation at 20 uA for any VC that still serves M7c at 100 uA, so
+VC follows I_S. A quarter-size copy of the replica's M5, driven from the
+replica's node D, runs I_S/4 through one unit of M6c on top of a long unit
+of M6 whose gate is at VC. J then rests a fixed share of M6's overdrive
+above the edge of saturation at either current, and the margin of M6c and
+M7c is set by V_T6 less the overdrive of M6c, which is least at fast and
+hot.
 
-The TIA runs M_TIA at 1.0 mA from M8. RF is 50 kOhm of rppd with CF across
+The TIA runs M_TIA at 1.0 mA from M8. VB is held by a PMOS diode at
+200 uA, twenty units against M8's hundred, with 1.5 pF to VDD, so a step of
+OUT's swing coupled through M8's gate-drain capacitance settles within a few
+nanoseconds and leaves no slow tail behind the photocurrent's edges. RF is 50 kOhm of rppd with CF across
 it. The leg is R_leg in series with the TG, with C_leg across R_leg. R_leg is
 set at tt from the whole chain for a typical ratio of 5.00. VREF is decoupled
 by at least 5 pF of cap_cmim and R_REF is filtered by at least 10 pF.

@@ -76,6 +76,58 @@ def test_flat_stimulus_fails():
         measure.overshoot_pct(time, np.ones_like(time), np.zeros_like(time))
 
 
+def long_pulse_response(tau_on, tau_off, step=-0.5, dark=1.0, width=1e-6):
+    """One long light pulse, each edge answered by a single pole of its own."""
+    time = np.arange(0, 2.2e-6, 0.1e-9)
+    on, off = 100e-9, 100e-9 + width
+    stimulus = np.where((time >= on) & (time < off), 1.0, 0.0)
+    output = np.full_like(time, dark)
+    output += step * np.where(time >= on, 1 - np.exp(-(time - on) / tau_on), 0)
+    output -= step * np.where(time >= off, 1 - np.exp(-(time - off) / tau_off), 0)
+    return time, output, stimulus
+
+
+def test_tail_of_single_pole():
+    time, output, stimulus = long_pulse_response(5e-9, 5e-9)
+    assert measure.tail_pct(time, output, stimulus) == pytest.approx(100 * math.exp(-4), rel=0.05)
+
+
+def test_tail_of_rising_output_same_as_falling():
+    time, output, stimulus = long_pulse_response(5e-9, 5e-9, step=+0.5, dark=0.2)
+    assert measure.tail_pct(time, output, stimulus) == pytest.approx(100 * math.exp(-4), rel=0.05)
+
+
+@pytest.mark.parametrize("on, off", [(4e-9, 8e-9), (8e-9, 4e-9)])
+def test_tail_takes_slower_edge_in_either_order(on, off):
+    time, output, stimulus = long_pulse_response(on, off)
+    assert measure.tail_pct(time, output, stimulus) == pytest.approx(100 * math.exp(-2.5), rel=0.05)
+
+
+def test_tail_sees_slow_second_pole():
+    time, output, stimulus = long_pulse_response(2e-9, 2e-9)
+    for edge, sign in ((100e-9, 1), (1100e-9, -1)):
+        output += sign * 0.005 * (-0.5) * np.where(time >= edge, -np.exp(-(time - edge) / 100e-9), 0)
+    assert measure.tail_pct(time, output, stimulus) == pytest.approx(0.5 * math.exp(-0.2), rel=0.05)
+
+
+def test_tail_fails_when_edges_crowd():
+    time, output, stimulus = long_pulse_response(5e-9, 5e-9, width=15e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(time, output, stimulus)
+
+
+def test_tail_fails_without_step():
+    time, _, stimulus = long_pulse_response(5e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(time, np.ones_like(time), stimulus)
+
+
+def test_tail_fails_on_flat_stimulus():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_pct(time, np.ones_like(time), np.zeros_like(time))
+
+
 # PRBS
 
 def test_prbs7_is_a_maximal_sequence():

@@ -21,7 +21,7 @@ gconveyor VSS VREF conveyor_sense 0 0
 * DEVICE UNDER TEST
 * The break ports meet through the Tian probe on a net of their own. Tying them
 * to VREF would short the follower's drive node to its output.
-xdut IREF VB VC VREF loop_drive loop_sense VDD VSS bias
+xdut IREF VB VREF loop_drive loop_sense VDD VSS bias
 vtian loop_sense loop_drive dc 0 ac 0
 itian 0 loop_drive dc 0 ac 0
 
@@ -33,7 +33,6 @@ op
 let idd_ua = -1e6 * i(vdd)
 set supply = "$&v(VDD)"
 echo "vb_v = $&v(VB)"
-echo "vc_v = $&v(VC)"
 echo "idd_ua = $&idd_ua"
 
 * VREF OVER LOAD
@@ -150,7 +149,7 @@ foreach conveyor_gain 66.7u 333u
     tran 10n 60u 0 20n
     let late = 0
     let unsettled = 0
-    foreach node VREF VB VC
+    foreach node VREF VB
       let target = {$op_plot}.v($node)
       let outside = abs(v($node) - target) gt 0.01 * abs(target)
       let last_out = vecmax(outside * time)
