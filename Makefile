@@ -1,13 +1,14 @@
 CONFIG := signoff/receiver.toml
 BENCHES := ac step noise transfer zero power prbs loop startup overload
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 BLOCKS := tia_block bias_block
 
-.PHONY: table blocks test unit signoff prbs-source clean
+.PHONY: table blocks test unit rules signoff crossings layout plot prbs-source clean
 
 # chain benches at the typical corner, then their rows
-table:
+table: layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -16,25 +17,40 @@ table:
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/receiver.sim.$$bench/spec/table.md; done
 
 # block benches at every corner
-blocks:
+blocks: layout
 	@for bench in $(BLOCKS); do \
 	  for corner in tt ss_hot ss_hot_bcs ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the project's own LU.b and wide-metal spacing check on the drawn core
+rules: layout
+	$(PYTHON) layout/check_rules.py build/gds/ccii_core.gds
+
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# short benches away from the locked corners, outside CI
+crossings: layout
+	$(PYTHON) benches/crossings.py --out build/crossings.rst
 
 prbs-source:
 	$(PYTHON) benches/make_prbs.py
 
 clean:
 	rm -rf build spec
+
+# drawn conveyor core, build/gds/ccii_core.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ccii_core.py
+
+plot: layout
+	$(PYTHON) layout/plot_layout.py

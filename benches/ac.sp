@@ -1,5 +1,4 @@
 receiver ac response
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 .include benches/fixture.sp
 

@@ -1,8 +1,5 @@
 * BENCH SURROUNDINGS
-* Photodiode capacitance, output load, reference current with its source
-* resistance and the RANGE drive (rng = 1 selects the 10 kOhm range). Each
-* deck adds its own supply and light.
-.param rng=0
+.param rng=0          ; 1 selects the 10 kOhm range
 cpd pd 0 500f
 cload out 0 500f
 iref iref 0 dc 10u

@@ -339,7 +339,7 @@ def run_overload(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="figures of a chain bench from its wrdata files")
     parser.add_argument("bench", choices=["step", "prbs", "startup", "loop", "overload"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)

@@ -1,5 +1,4 @@
 receiver input-referred noise
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 .include benches/fixture.sp
 

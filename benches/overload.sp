@@ -1,5 +1,4 @@
 receiver overload and range change
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 
 vdd vdd 0 dc {vdd}
@@ -23,5 +22,19 @@ set wr_singlescale
 set wr_vecnames
 tran 0.2n 4u 0 0.2n
 wrdata overload.txt v(out)
+
+* RANGE AT MID-LEVEL
+* A dark DC sweep of RANGE from rail to rail. OUT must stay between its two
+* end values, which it cannot if I_S and the feedback switch apart.
+op
+let top = v(vdd)
+dc vrange 0 $&top 0.01
+let out_dc = v(out)
+let low_end = out_dc[0]
+let high_end = out_dc[length(out_dc) - 1]
+let upper = vecmax(out_dc) - max(low_end, high_end)
+let lower = min(low_end, high_end) - vecmin(out_dc)
+let range_mid_excess_mv = max(upper, lower) * 1e3
+echo "range_mid_excess_mv = $&range_mid_excess_mv"
 .endc
 .end

@@ -1,5 +1,4 @@
 receiver prbs7 at 100 Mb/s
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 .include benches/fixture.sp
 .include benches/prbs_light.sp

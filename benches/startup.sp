@@ -1,5 +1,4 @@
 receiver start-up
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 
 * SUPPLY AND BENCH PARTS

@@ -1,5 +1,4 @@
 receiver zero-light output and operating margins
-.include cells/ccii_core.sp
 .include cells/receiver.sp
 .include benches/fixture.sp
 

@@ -3,18 +3,18 @@
 * VB
 * IREF is multiplied by twenty before it sets VB, so the diode that holds M8's
 * gate runs at 200 uA and recovers from M8's gate-drain kick within a few ns.
-xmi IREF IREF VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1        ; takes IREF from the pin
-xmi_copy nref IREF VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-xni nref nref VSS VSS sg13_hv_nmos w=2u l=1u ng=1
-xni_twenty VB nref VSS VSS sg13_hv_nmos w=40u l=1u ng=20
+xmi IREF IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=1          ; takes IREF from the pin
+xmi_copy nref IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+xni nref nref VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+xni_twenty VB nref VSS VSS sg13_hv_nmos w=80u l=2u ng=20
 xmb VB VB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20          ; twenty bias units, M8 is 100 of these
 xcb VB VDD cap_cmim w=32u l=32u                            ; 1.5 pF
 xwb VB VSS cparasitic c=20f
 
 * VREF REFERENCE
-xmr ls VB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1     ; one unit, 10 uA
+xmr ls IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=1   ; unit copy of IREF, 10 uA
 xml ls ls ref VSS sg13_hv_nmos w=20u l=1u ng=2      ; level shift, a third of xmf at its density
-xrref ref VSS VSS rppd w=2u l=446u b=0              ; 57.7 kOhm, centres VREF at 0.6 V at tt
+xrref ref VSS VSS rppd w=2u l=457u b=0              ; 59.4 kOhm, centres VREF at 0.6 V at tt
 xcls ls VSS cap_cmim w=82u l=82u                    ; 10 pF, filters R_REF, xmr and xml near 240 kHz
 
 * FOLLOWER

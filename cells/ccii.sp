@@ -7,17 +7,19 @@ xm1 D G_SENSE X VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xm2 G_DRIVE G_DRIVE Y VSS sg13_hv_nmos w=20u l=0.5u ng=4
 
 * CURRENT MIRROR
-* 20 um2 a device sets the M3 to M5 ratio error, the largest term of the
-* zero-light difference between ranges. Node D carries only M3, M4 and M5,
-* so the conveyor still reaches 120 MHz at 20 uA.
+* The M3 to M5 offset is the largest term of the zero-light difference,
+* because it costs gm/I times V_T offset and gm/I differs between 20 and
+* 100 uA. 20 um2 a device holds that offset down; a longer L would load
+* node D further, and D already sets the conveyor's mode near 100 MHz.
 xm3 D D VDD VDD sg13_hv_pmos w=20u l=1u ng=2
 xm4 G_DRIVE D S4 VDD sg13_hv_pmos w=20u l=1u ng=2
 xm5 OUT D VDD VDD sg13_hv_pmos w=20u l=1u ng=2
 
 * LOOP GAIN
-* R4 degenerates M4 alone, so the positive loop gain gm4/gm3 * gm1/gm2 stays
-* well below 1 under mismatch where the photodiode holds X.
-xr4 VDD S4 VSS rppd w=2u l=10u b=0
+* R4 (5.2 kOhm) degenerates M4 alone, so the positive loop gain
+* gm4/gm3 * gm1/gm2 stays well below 1 under mismatch where the photodiode
+* holds X, and it damps the mode near 100 MHz that rings after each edge.
+xr4 VDD S4 VSS rppd w=2u l=40u b=0
 
 * SOURCE RESISTOR
 * Five equal segments: RS_A alone on the 10 kOhm range, all five on the

@@ -5,20 +5,18 @@
 xmain PD VREF IN D_MAIN G_DRIVE_MAIN G_SENSE_MAIN RANGE VB VDD VSS ccii
 xreplica XR VREF OUT_R D_REPLICA G_DRIVE_REPLICA G_SENSE_REPLICA RANGE VB VDD VSS ccii
 
-* The replica's X gets 400 fF, the photodiode's 500 fF over the flip mirror's
-* 1.25, so that VREF noise and steps reach IN alike from both conveyors.
-xc_match XR VSS cap_cmim w=16.2u l=16.2u
+* The replica's X carries the photodiode's 500 fF, so that VREF noise and
+* steps reach IN alike from both conveyors.
+xc_match XR VSS cap_cmim w=18.3u l=18.3u
 
 * FLIP MIRROR
-* M7 is five units to M6's four, so IN loses I_S/4 in the dark. RF turns that
-* into 0.25 V on either range, which lifts OUT off M_TIA's triode edge at full
-* scale without moving the dark output between ranges. M6 and M7 are long
-* because their offset shifts the dark output by a different share at 20 and
-* 100 uA. Longer still slows OUT_R and leaves a tail behind each edge.
+* M6 and M7 are long because their offset shifts the dark output by a
+* different share at 20 and 100 uA. Longer still slows OUT_R and leaves a
+* tail behind each edge.
 xm6c OUT_R VC J VSS sg13_hv_nmos w=64u l=0.5u ng=4
 xm6 J OUT_R VSS VSS sg13_hv_nmos w=36u l=3u ng=4
-xm7 K OUT_R VSS VSS sg13_hv_nmos w=45u l=3u ng=5
-xm7c IN VC K VSS sg13_hv_nmos w=80u l=0.5u ng=5
+xm7 K OUT_R VSS VSS sg13_hv_nmos w=36u l=3u ng=4
+xm7c IN VC K VSS sg13_hv_nmos w=64u l=0.5u ng=4
 
 * CASCODE BIAS
 * VC must follow I_S, because M6c leaves saturation at 20 uA for any VC that

@@ -1,4 +1,4 @@
-.subckt tia IN GATE OUT VB RANGE VDD VSS
+.subckt tia IN GATE OUT VB IREF RANGE RANGE_ON VDD VSS
 
 * GAIN STAGE
 xm_tia OUT GATE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8  $ 4.7 mS at tt, more width adds Cgs faster than gm
@@ -10,17 +10,34 @@ xm8 OUT VB VDD VDD sg13_hv_pmos w=200u l=0.5u ng=100     $ 100 bias units of 2u/
 xrf OUT IN VSS rppd w=1u l=194.4u b=0                      $ 50.0 kOhm at tt
 xcf OUT IN cap_cmim w=3.5u l=3.5u                          $ 18 fF, 31 fF with Cgd and RF's spread
 
+* DARK OFFSET
+* IN gives up 5 uA on the 50 kOhm range and 24 uA on the 10 kOhm range, so
+* OUT rests near 0.24 V above V_GS(M_TIA) on both ranges and M_TIA stays
+* saturated at full scale. The ratio is that of the DC feedback seen from IN
+* (48.3 and 10.0 kOhm), not five. The current is copied from the IREF diode,
+* not from VREF, so VREF's errors still cancel between the conveyors, and
+* not from VB, which M8 kicks on every edge.
+xoff_ref off_ref IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=1          $ copy of the IREF diode, 10 uA
+xoff_cap off_ref VSS cap_cmim w=40u l=40u                          $ 2.4 pF against IN's kick through Cgd
+xoff_diode off_ref off_ref VSS VSS sg13_hv_nmos w=20u l=8u ng=10   $ ten 1 uA units
+xoff_a IN off_ref VSS VSS sg13_hv_nmos w=10u l=8u ng=5             $ five units
+xoff_b off_b off_ref VSS VSS sg13_hv_nmos w=38u l=8u ng=19         $ nineteen more on the 10 kOhm range
+xoff_switch IN RANGE_ON off_b VSS sg13_hv_nmos w=4u l=0.45u ng=1
+
 * 10 KOHM LEG
-xtg_n IN range_on leg VSS sg13_hv_nmos w=24u l=0.45u ng=4  $ 85 Ohm at tt, 210 Ohm at ss_hot
+xtg_n IN RANGE_ON leg VSS sg13_hv_nmos w=24u l=0.45u ng=4  $ 85 Ohm at tt, 210 Ohm at ss_hot
 xtg_p IN range_off leg VDD sg13_hv_pmos w=4u l=0.4u ng=1   $ nearly off at IN, kept small
-xr_leg OUT leg VSS rppd w=2u l=102.5u b=0                  $ trimmed from the chain for a ratio of 5.00 at tt
+xr_leg OUT leg VSS rppd w=2u l=104.7u b=0                  $ trimmed from the chain for a ratio of 5.00 at tt
 xc_leg OUT leg cap_cmim w=3.5u l=3.5u                      $ 19 fF
 
 * RANGE DECODE
+* RANGE_ON also switches RS in both conveyors, so the leg and I_S change at
+* one threshold. Two thresholds would leave a band of RANGE where 100 uA of
+* I_S meets the 50 kOhm feedback and OUT rises by a volt.
 xinv1_n range_off RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u
 xinv1_p range_off RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u
-xinv2_n range_on range_off VSS VSS sg13_hv_nmos w=1u l=0.45u
-xinv2_p range_on range_off VDD VDD sg13_hv_pmos w=2u l=0.4u
+xinv2_n RANGE_ON range_off VSS VSS sg13_hv_nmos w=4u l=0.45u       $ drives both RS switches too
+xinv2_p RANGE_ON range_off VDD VDD sg13_hv_pmos w=8u l=0.4u
 
 * WIRE LOADS
 xw_in IN VSS cparasitic c=15f

@@ -7,8 +7,9 @@ in IHP SG13G2 from sg13_hv MOS devices, rppd resistors and cap_cmim
 capacitors. A second-generation current conveyor (CCII) holds the photodiode
 cathode at VREF, so the shunt-feedback TIA behind it never sees the diode's
 500 fF. The conveyor carries a standing current I_S = VREF/RS, and a replica
-conveyor's current, scaled by 1.25 in a flip mirror, is sunk at the TIA
-input, so the dark output is V_GS(M_TIA) plus RF I_S/4 on both ranges.
+conveyor sinks the same current at the TIA input through a flip mirror. A
+small current taken from IREF leaves IN as well, so the dark output rests
+about 0.24 V above V_GS(M_TIA) on both ranges.
 
 ::
 
@@ -18,7 +19,7 @@ input, so the dark output is V_GS(M_TIA) plus RF I_S/4 on both ranges.
            |       |              |  IN       RF 50k     |
           RS      Y|              |     leg + TG (RANGE) |
            |       +---VREF---+   |                      |
-          VSS               [ccii replica]--[M6/M6c, M7/M7c]  sinks 1.25 I_S at IN
+          VSS               [ccii replica]--[M6/M6c, M7/M7c]  sinks I_S at IN
                                   |
      IREF o-----[bias]-----VREF, VB
 
@@ -31,7 +32,7 @@ Pin     Direction  Function
 PD      in         photodiode cathode (anode at VSS); photocurrent flows out
                    of the pin, 0 to 10 uA (RANGE low) or 0 to 50 uA (RANGE
                    high); held at VREF
-OUT     out        V_GS(M_TIA) + 0.25 V in the dark, falling by Z_T
+OUT     out        V_GS(M_TIA) + 0.24 V in the dark, falling by Z_T
                    times the photocurrent; 500 fF load
 RANGE   in         CMOS level; low selects 50 kOhm and I_S = 20 uA, high
                    selects 10 kOhm and I_S = 100 uA
@@ -62,29 +63,34 @@ ccii        X Y OUT D G_DRIVE G_SENSE HIGH VB VDD VSS     M1 source follower (so
                                                           start-up current from VB
 ccii_core   PD VREF VC VB IN RANGE                        main ccii (X = PD, OUT into IN),
             G_DRIVE_MAIN G_SENSE_MAIN                     replica ccii (X on its own RS and a
-            G_DRIVE_REPLICA G_SENSE_REPLICA VDD VSS       400 fF matching capacitor), wide-
-                                                          swing flip mirror with a 4 to 5
-                                                          ratio: M6 with cascode M6c (gates
-                                                          from M6c's drain) and M7 with
-                                                          cascode M7c (sinks at IN), and the
-                                                          cascode bias VC made from the
-                                                          replica's node D
-tia         IN GATE OUT VB RANGE VDD VSS                  M_TIA (gate GATE), M8 PMOS load from
+            G_DRIVE_REPLICA G_SENSE_REPLICA VDD VSS       500 fF matching capacitor), wide-
+                                                          swing flip mirror: M6 with cascode
+                                                          M6c (gates from M6c's drain) and
+                                                          M7 with cascode M7c (sinks at IN),
+                                                          and the cascode bias VC made from
+                                                          the replica's node D
+tia         IN GATE OUT VB IREF RANGE RANGE_ON VDD VSS    M_TIA (gate GATE), M8 PMOS load from
                                                           VB, RF 50 kOhm with CF from OUT to
                                                           IN, the leg (TG at the IN end,
                                                           R_leg with C_leg), two inverters
-                                                          that decode RANGE for the TG
+                                                          that decode RANGE into RANGE_ON for
+                                                          the TG and both RS switches, the
+                                                          dark offset sink at IN (5 uA, 24 uA
+                                                          on the 10 kOhm range) copied from
+                                                          the IREF diode
 bias        IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS    PMOS diode on IREF, an NMOS mirror
                                                           that multiplies IREF by twenty into
                                                           the PMOS diode at VB (200 uA,
-                                                          1.5 pF), a unit copy into R_REF
+                                                          1.5 pF), a unit copy of the IREF
+                                                          diode into R_REF
                                                           (rppd, filtered by a cmim), a
                                                           flipped voltage follower that holds
                                                           VREF while sinking the Y currents,
                                                           5 pF on VREF and 40 pF damped by
                                                           100 Ohm
 receiver    PD OUT RANGE IREF VDD VSS                     ccii_core, tia and bias with every
-                                                          break port joined
+                                                          break port joined, RANGE_ON from
+                                                          tia to ccii_core's RANGE
 ==========  ============================================  ====================================
 
 ccii_core keeps the break ports of both conveyors as pins, so that the loop
@@ -103,13 +109,15 @@ RS are both rppd, so I_S follows IREF and not the sheet resistance. Since the
 photodiode cathode is X, M1 carries I_S + I_PD: 20 to 30 uA on the 50 kOhm
 range and 100 to 150 uA on the 10 kOhm range.
 
-The flip mirror sinks 1.25 I_S at IN while the main conveyor sources I_S,
-so the TIA carries I_S/4 out of IN in the dark. RF I_S/4 is 0.25 V on both
-ranges, so OUT rests 0.25 V above V_GS(M_TIA) and falls by at most 0.5 V at
-full scale, which keeps M_TIA saturated at fast and hot corners with low
-supply. Since the replica's current reaches IN multiplied by 1.25, its X
-carries 400 fF, so VREF noise and steps still reach IN alike from both
-conveyors.
+The TIA sinks 5 uA at IN on the 50 kOhm range and 24 uA on the 10 kOhm
+range, copied from the IREF diode. The DC feedback seen from IN is 48.3 and
+10.0 kOhm, so OUT rests about 0.24 V above V_GS(M_TIA) on both ranges and
+falls by at most 0.5 V at full scale. That keeps M_TIA saturated at fast and
+hot corners with low supply. The sink is taken neither from VREF, whose
+errors must still cancel between the two conveyors, nor from VB, which M8
+kicks on every edge. All RANGE switching (the leg and both RS switches)
+follows RANGE_ON from one decoder, so I_S and the feedback change at one
+threshold.
 
 With RF I_S = 1.0 V on both ranges, a relative error of I_S (an X to Y
 offset, an RS error, a mirror ratio error) moves the dark output by nearly

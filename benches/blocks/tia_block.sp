@@ -26,7 +26,7 @@ xm_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.45u ng=8
 vvt_gate vt_gate 0 0.8
 vvt_drain vt_drain 0 1.0
 
-xdut IN GATE OUT VB RANGE VDD VSS tia
+xdut IN GATE OUT VB VB RANGE range_on VDD VSS tia
 
 .control
 set noaskquit
