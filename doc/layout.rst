@@ -1,0 +1,190 @@
+Conveyor core layout
+====================
+
+The conveyor core (``ccii_core``: both conveyors, the flip mirror, the VC
+generator and the two capacitors) is drawn by one klayout.db script,
+``layout/ccii_core.py``, from the kit's PCells (nmosHV, pmosHV, rppd, cmim).
+``make layout`` writes ``build/gds/ccii_core.gds`` with the top cell
+``ccii_core``. The core measures 113.9 um by 135.4 um (15,413 um2).
+
+The script reads the finger sizes from ``cells/ccii.sp`` and
+``cells/ccii_core.sp``, so a resized device needs only a rerun. It stops
+with a message when a finger count changes, because the matched patterns
+below are drawn for these counts.
+
+.. figure:: ccii_core_layout.png
+   :width: 100%
+
+   The core, drawn from ``build/gds/ccii_core.gds`` by
+   ``layout/plot_layout.py`` (generated, do not edit). Activ, GatPoly,
+   Metal1 to Metal5, TopMetal1, MIM, the N-well and the rppd bodies are
+   shown in the kit's colours.
+
+Floorplan
+---------
+
+The matched arrays stack in one column. Main devices sit left of each
+array's line of symmetry and replica devices mirror them on the right. From
+the bottom up:
+
+- the range switches, M_range of both conveyors in one row
+- the RS array, ten 2 um x 44 um segments and two dummies
+- the flip mirror, M6 and M7 in one row with M6c and M7c in the row above
+- the input pairs, one cross-coupled quad for each conveyor
+- the PMOS array (M3, M4 and M5 of both conveyors) in an N-well band that
+  spans the whole core, with M_start of each conveyor at the band's ends
+  and xm5v on the right
+
+Node D joins the PMOS array to the drains of M1, so the quads are placed
+directly under the PMOS array, each at the side of its own conveyor. The
+flip mirror follows, so that OUT_R and IN stay within about 50 um of the
+PMOS array. RS and the switches carry only the standing current and take
+the bottom of the column.
+
+Inside an array every finger is its own PCell (ng=1) with Metal1 strips,
+and the nets run on Metal2 tracks across the fingers. Gates are contacted
+above each finger and rise in Metal1 to gate tracks above the row. The
+tracks end on Metal3 columns, which carry the main conveyor's nets on the
+left and the replica's and the flip mirror's nets on the right. The columns
+are 1 um apart and ordered so that G_SENSE, D and G_DRIVE of one conveyor
+never run side by side. R4, M_start, the VC generator and the capacitors
+sit outside the columns and reach them in Metal4. G_DRIVE and G_SENSE of
+each conveyor are separate nets with their own ports, to be joined outside
+the core.
+
+The 400 fF match capacitor (XR) and the 30 um x 30 um VC capacitor take
+the bottom right corner. Each top plate leaves through TopVia1 to a Metal5 island off the MIM
+and drops to Metal4, and each bottom plate reaches a substrate tie rail
+through a Metal5 tab and a via stack. No Metal4, Metal5 or TopMetal1 lies
+over the conveyor arrays.
+
+Matching
+--------
+
+In every row the right half is the mirror image of the left half, so each
+device has as many fingers with its source on the left as on the right.
+
+================================  ======================================================  ==================
+Devices                           Arrangement                                             Dummies
+================================  ======================================================  ==================
+M3, M4, M5, main and replica      one row of twelve 10 um x 1 um fingers, M3 M3' M4 M4'   one finger at each
+                                  M5 M5' mirrored about the centre                        end, at VDD
+M1 and M2 of each conveyor        cross-coupled quad of 5 um x 0.5 um fingers, ABBA over  one at each row
+                                  BAAB (A is M1)                                          end, at VSS
+M6 (four units) and M7 (five)     one row, BABABABAB                                      one at each end
+M6c (four units) and M7c (five)   one row, BABABABAB, above M6 and M7                     one at each end
+RS of both conveyors              one row, main and replica segments alternate but at     one segment at
+                                  the centre, RS_B of each conveyor symmetric about it    each end, at VSS
+M_range of both conveyors         one row of 10 um x 0.5 um fingers, ABBA four times      one at each end
+================================  ======================================================  ==================
+
+Five segments a conveyor cannot form a common centroid in one row. We
+place the two RS_A segments side by side at the centre, which keeps the
+10 kOhm range's resistor pair adjacent, and the four RS_B segments of each
+conveyor symmetric about them. The centroids of the two whole RS strings
+are then 0.6 um apart, a fifth of the 3 um segment pitch. The dummies have
+both terminals at VSS and the MOS dummies are shorted to their rail, so LVS
+drops them and the schematic carries none.
+
+Ties and wide lines
+-------------------
+
+A substrate tie rail (Activ, pSD and Metal1, 0.6 um wide) runs under every
+NMOS row, and the sources and dummies of the row drop straight into it in
+Metal1. Five rails span the whole core. The two between the input quads stop
+at the Metal1 straps on either side, so that R4 can reach VDD in Metal1.
+The straps join all rails. The tallest row (M6c and M7c, 16 um) has rails
+below and above it, so every N+ area lies within 10 um of a tie, half the
+20 um of LU.b. The N-well band carries one N+ tie rail under the PMOS
+array, which is the VDD port.
+
+Signal wires are 0.3 um and via pads 0.38 um wide, below the wide-line
+widths (0.3 um on Metal1, 0.39 um on Metal2 to Metal5). The only wide shapes
+are the tie rails, the gate-to-drain jogs of diode and dummy fingers, the
+cmim plates and their islands. The kit's deck misses wide lines beside wide
+lines, so we run the project's own check as well:
+
+::
+
+   python3 layout/check_rules.py build/gds/ccii_core.gds
+
+It reports 0 violations of LU.b and of the wide-line spacing rules.
+
+Ports
+-----
+
+Every port is a label on metal in the top cell.
+
+=================  =========  ===============================================
+Port               Layer      Place
+=================  =========  ===============================================
+PD                 Metal3     left column, top end
+VREF               Metal3     left column, top end
+G_SENSE_MAIN       Metal3     left column, top end
+G_DRIVE_MAIN       Metal3     left column, top end
+IN                 Metal3     left column, top end
+G_SENSE_REPLICA    Metal3     right column, top end
+G_DRIVE_REPLICA    Metal3     right column, top end
+VC                 Metal3     right column, top end
+RANGE              Metal2     gate track of the range switches, bottom centre
+VB                 Metal2     track across the top of the N-well band
+VDD                Metal1     N-well tie rail
+VSS                Metal1     bottom substrate tie rail
+=================  =========  ===============================================
+
+Verification
+------------
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` passes all three. DRC
+is the kit's deck on one thread, LVS matches 35 devices and 12 ports, and
+the extraction holds 469 fF of wiring. The configuration still lacks the
+project's row on the core, so a full run ends in FAIL on the spec check
+until that row and its bench are written.
+
+Node capacitance
+----------------
+
+The figures below come from the extracted layout,
+``build/extracted/ccii_core.spice``, written by
+``signoff extract signoff/core.toml ccii_core`` (capacitance only, as Magic
+extracts it). For each net we add the capacitors to VSS, and separately
+all capacitors on the net, with every other net taken as AC ground. For
+OUT_R, for example:
+
+::
+
+   awk -v n=out_r '$1 ~ /^C/ && ($2 == n || $3 == n) {total += $4;
+       if ($2 == "VSS" || $3 == "VSS") ground += $4}
+       END {print ground * 1e15, total * 1e15}' build/extracted/ccii_core.spice
+
+=================  ======================  ==================  ==================
+Net                Schematic estimate      Extracted, to VSS   Extracted, total
+=================  ======================  ==================  ==================
+PD (X, main)       20 fF                   5.9 fF              11.1 fF
+XR (X, replica)    none                    10.0 fF             16.9 fF
+D_MAIN             10 fF                   2.8 fF              24.8 fF
+G_SENSE_MAIN       5 fF                    2.5 fF              6.7 fF
+G_DRIVE_MAIN       5 fF                    4.7 fF              17.4 fF
+G_DRIVE_REPLICA    5 fF                    5.0 fF              18.5 fF
+IN                 15 fF                   4.1 fF              21.9 fF
+OUT_R              10 fF                   35.9 fF             58.9 fF
+=================  ======================  ==================  ==================
+
+PD stays within its estimate and G_SENSE close to it. D, G_DRIVE, IN and
+OUT_R are above theirs, and much of the excess sits in the devices rather
+than in the wires:
+
+- Magic's IHP technology counts every gate area as poly over substrate or
+  well (87 aF/um2), on top of the gate capacitance that the device model
+  holds. The 243 um2 of M6 and M7 gates put 21 fF on OUT_R this way, and
+  the 60 um2 of M3 to M5 gates put 5 fF on each D node, which appears as
+  capacitance to VDD through the N-well.
+- The rest of D_MAIN's 10 fF to VDD comes from the M3 drain strips and the
+  gate poly over the N-well.
+- IN couples to K and J (7 fF) across each M7c finger, between its drain
+  and source strips.
+- XR carries the 400 fF match capacitor as a device, which is not in these
+  figures.
+
+The chain benches see these loads once they run on the extracted core in
+place of the schematic's estimates.
