@@ -36,12 +36,19 @@ def load_rows(path):
 
 
 def judge(value, row):
-    """'met' or 'MISS' for a value against a row's min and max."""
-    if "min" in row and value < row["min"]:
+    """'met' or 'MISS' for a value, or both ends of a spread, against a row's min and max."""
+    low, high = value if isinstance(value, tuple) else (value, value)
+    if "min" in row and low < row["min"]:
         return "MISS"
-    if "max" in row and value > row["max"]:
+    if "max" in row and high > row["max"]:
         return "MISS"
     return "met"
+
+
+def value_text(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    return f"{value:.4g}"
 
 
 def limit_text(row):
@@ -53,17 +60,21 @@ def limit_text(row):
 # FIGURES
 
 def parse_figures(text, bench, corner):
-    """The figures of one run from signoff sim's summary line 'BENCH CORNER: a=1, b=2'."""
+    """The figures of one run from signoff sim's summary line 'BENCH CORNER: a=1, b=2..3'.
+
+    A figure that the deck printed more than once comes as its spread, low..high.
+    """
     prefix = f"{bench} {corner}:"
     lines = [line for line in text.splitlines() if line.startswith(prefix)]
     if len(lines) != 1:
         raise CrossingError(f"{bench} at {corner}: expected one summary line, found {len(lines)}")
     figures = {}
     for item in lines[0][len(prefix):].split(","):
-        match = re.fullmatch(rf"\s*(\w+)=({NUMBER})\s*", item)
+        match = re.fullmatch(rf"\s*(\w+)=({NUMBER})(?:\.\.({NUMBER}))?\s*", item)
         if not match:
             raise CrossingError(f"{bench} at {corner}: cannot read '{item.strip()}'")
-        figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
+        low = float(match.group(2))
+        figures[f"{bench}.{match.group(1)}"] = low if match.group(3) is None else (low, float(match.group(3)))
     return figures
 
 
@@ -84,7 +95,7 @@ def table(results, rows):
         for row in rows:
             if row["figure"] in figures:
                 value = figures[row["figure"]]
-                lines.append((corner, row["name"], f"{value:.4g}", limit_text(row),
+                lines.append((corner, row["name"], value_text(value), limit_text(row),
                               row.get("unit", ""), judge(value, row) + (" (stretch)" if row.get("stretch") else "")))
     if not lines:
         raise CrossingError("no figure of any row was printed")

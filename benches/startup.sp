@@ -22,18 +22,28 @@ cpd_late pd_late 0 500f
 cload_late out_late 0 500f
 xlate pd_late out_late range iref_late vdd 0 receiver
 
+* The final values come from a third receiver on a plain DC supply. The
+* operating point of the ramped pair cannot give them, because where it does
+* not converge ngspice falls back to a transient from the sources' values at
+* time zero, when VDD and the late IREF are still off.
+vdd_final vdd_final 0 dc {vdd}
+biref_final iref_final 0 i = 10e-6 * tanh(max(v(iref_final), 0) / 0.1) + max(v(iref_final), 0) / 10e6
+cpd_final pd_final 0 500f
+cload_final out_final 0 500f
+xfinal pd_final out_final range iref_final vdd_final 0 receiver
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+let vref = v(xfinal.xopen.vref)
+let vb = v(xfinal.xopen.vb)
+let out = v(out_final)
+let x_main = v(pd_final)
+let x_replica = v(xfinal.xopen.xcore.xr)
+let t_start = 10e-6
 foreach run ramp late
-  let vref = v(x{$run}.xopen.vref)
-  let vb = v(x{$run}.xopen.vb)
-  let out = v(out_{$run})
-  let x_main = v(pd_{$run})
-  let x_replica = v(x{$run}.xopen.xcore.xr)
-  let t_start = 10e-6
   wrdata startup_{$run}_final.txt vref vb out x_main x_replica t_start
 end
 tran 10n 60u uic

@@ -32,10 +32,16 @@ xc_leg OUT leg cap_cmim w=3.5u l=3.5u                      $ 19 fF
 
 * RANGE DECODE
 * RANGE_ON also switches RS in both conveyors, so the leg and I_S change at
-* one threshold. Two thresholds would leave a band of RANGE where 100 uA of
-* I_S meets the 50 kOhm feedback and OUT rises by a volt.
-xinv1_n range_off RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u
-xinv1_p range_off RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u
+* one threshold. The first stage is a Schmitt trigger, so RANGE_ON never
+* rests between the RS switches' threshold (near V_T) and the leg's (near
+* 1.6 V, since the TG's source sits at IN). In that band 100 uA of I_S and
+* the 24 uA sink would meet the 50 kOhm feedback and lift OUT by a volt.
+xst_n1 st_n RANGE VSS VSS sg13_hv_nmos w=1u l=0.45u
+xst_n2 range_off RANGE st_n VSS sg13_hv_nmos w=1u l=0.45u
+xst_nf VDD range_off st_n VSS sg13_hv_nmos w=1u l=0.45u          $ feedback, sets the upper threshold
+xst_p1 st_p RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u
+xst_p2 range_off RANGE st_p VDD sg13_hv_pmos w=2u l=0.4u
+xst_pf VSS range_off st_p VDD sg13_hv_pmos w=2u l=0.4u           $ feedback, sets the lower threshold
 xinv2_n RANGE_ON range_off VSS VSS sg13_hv_nmos w=4u l=0.45u       $ drives both RS switches too
 xinv2_p RANGE_ON range_off VDD VDD sg13_hv_pmos w=8u l=0.4u
 

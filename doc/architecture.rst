@@ -72,8 +72,9 @@ ccii_core   PD VREF VC VB IN RANGE                        main ccii (X = PD, OUT
 tia         IN GATE OUT VB IREF RANGE RANGE_ON VDD VSS    M_TIA (gate GATE), M8 PMOS load from
                                                           VB, RF 50 kOhm with CF from OUT to
                                                           IN, the leg (TG at the IN end,
-                                                          R_leg with C_leg), two inverters
-                                                          that decode RANGE into RANGE_ON for
+                                                          R_leg with C_leg), a Schmitt trigger
+                                                          and an inverter that decode RANGE
+                                                          into RANGE_ON for
                                                           the TG and both RS switches, the
                                                           dark offset sink at IN (5 uA, 24 uA
                                                           on the 10 kOhm range) copied from
@@ -117,7 +118,10 @@ hot corners with low supply. The sink is taken neither from VREF, whose
 errors must still cancel between the two conveyors, nor from VB, which M8
 kicks on every edge. All RANGE switching (the leg and both RS switches)
 follows RANGE_ON from one decoder, so I_S and the feedback change at one
-threshold.
+threshold. The switches themselves turn on at different levels of RANGE_ON
+(the RS switches and the sink near V_T, the TG near 1.6 V because its source
+sits at IN), so the decoder's first stage is a Schmitt trigger and RANGE_ON
+never rests between them.
 
 With RF I_S = 1.0 V on both ranges, a relative error of I_S (an X to Y
 offset, an RS error, a mirror ratio error) moves the dark output by nearly
@@ -156,12 +160,17 @@ by at least 5 pF of cap_cmim and R_REF is filtered by at least 10 pF.
 Start-up
 --------
 
-The conveyor biases itself. With X at 0 V and the gate node G near 0 V (IREF
-arriving after VDD, say) M1 to M4 are off and only leakage could start the
-loop. Each conveyor therefore gets a small start-up current, a long PMOS from
-VB that injects a fraction of a microampere into G. It flows only once IREF
-is present, which is also when VREF exists, and it flows in both conveyors,
-so its systematic part cancels at IN.
+The conveyor biases itself. With X at 0 V and the gate node G near 0 V, M1
+to M4 are off and only leakage could start the loop. Each conveyor therefore
+gets a small start-up current, a long PMOS from VB that injects a fraction
+of a microampere into G. It flows only once IREF is present, which is also
+when VREF exists, and it flows in both conveyors, so its systematic part
+cancels at IN.
+
+With VDD up and IREF absent, the conveyors do not rest at zero current. G
+rises to VDD, X to about 2 V, and each conveyor draws about 70 uA through
+RS. Once IREF arrives they return to the operating point in about 5.5 us,
+which the late-IREF run below includes.
 
 The start-up bench ramps VDD from 0 in 10 us with IREF present and, in a
 second run, applies IREF 10 us after the ramp has ended. Both start from

@@ -1,20 +1,24 @@
 Design review
 =============
 
-The plan was broken three times before and during the first circuit: once
-by reading it against the specification, once more by reading the revised
-plan, and once by a reviewer who got only the specification and the changed
-plan (break ports on ccii_core, start-up current, loop bench definitions) and
-ran short simulations. Findings from the block designs are added at the end.
+The plan was broken before design began, by reading it against the
+specification, and again after the first circuit, by running it at the
+five corners, at eight crossings and in long mismatch runs. Findings 1 to 17
+are those two reviews. Between and after them, reviewers who got only the
+specification and the plan as it then stood ran short simulations against
+it, and we found more faults while designing the blocks. Those findings are
+numbered P1 onwards.
 
-Every figure below comes from ``signoff run signoff/receiver.toml`` on the
-schematic (no layout is drawn yet), worst over the five corners and, where
-the row has them, over the 30 fixed-seed mismatch samples of each corner.
-Operating margins are V_DS less (V_GS - V_T) as the zero bench prints them,
-least over dark and full scale on both ranges and over the samples.
+Unless a row says otherwise, every figure below comes from
+``signoff run signoff/receiver.toml`` with the conveyor core extracted from
+its layout and the TIA and bias as schematics, worst over the five corners
+and, where the row has them, over the 30 fixed-seed mismatch samples of
+each corner. Operating margins are V_DS less V_DSAT as the zero bench prints
+them, least over dark and full scale on both ranges. Crossing figures come
+from ``make crossings`` (see "Crossing runs").
 
-Findings on the plan
---------------------
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -31,23 +35,22 @@ Findings on the plan
        sigma shares added to 53 to 59 mV at mean plus 3 sigma.
      - serious
      - Standing current follows RANGE (20 and 100 uA, RS switched at its VSS
-       end), so RF I_S = 1.0 V on both ranges. Conveyor mirrors enlarged to
-       20 um2 (see doc/failures).
-     - zero row, 30 samples at five corners
-     - -36.6 mV at ss_cold (limit 50)
+       end), so RF I_S = 1.0 V on both ranges. Conveyor mirrors at 20 um2
+       (see "Zero-light difference from the conveyor mirrors").
+     - zero row, 30 samples at five corners; core_zero_spread
+     - -37.4 to 33.6 mV at 3 sigma (ss_cold); core sigma 13.3 mV (ff_cold)
    * - 2
      - Main mirror against bandwidth: mirrors large enough for matching put
        the conveyor near 50 MHz.
      - serious
      - Photocurrent out of X, I_S per range, loop gain set by degeneration,
        node D kept to three devices.
-     - ac (conveyor to IN), zero
-     - conveyor 97.6 MHz at 20 uA and 210 MHz at 100 uA (ss_hot); bw10
-       174.5 MHz
+     - ac rows, lowest of dark, half and full scale
+     - bw50 72.9 MHz, bw10 169.9 MHz (ss_hot)
    * - 3
      - Flip mirror at M_TIA's density gives 300 mV at 3 sigma.
      - serious
-     - M6 and M7 sized on their own, 24u/2u, with cascodes from VC.
+     - M6 and M7 sized on their own (36u/3u), with wide-swing cascodes.
      - zero row
      - as finding 1
    * - 4
@@ -55,45 +58,46 @@ Findings on the plan
      - serious
      - VREF at 0.6 V nominal; margins printed at every corner.
      - zero bench margins
-     - M1 303 mV, M4 171 mV, M5 690 mV (ss_hot)
+     - M1 436, M4 307, M5 741 mV (ss_hot, 30 samples)
    * - 5
      - Transimpedance ratio near 5.2 from the TIA's 1/gm term and the
        conveyor's gain difference.
      - serious
      - R_leg trimmed at tt from the whole chain; TG NMOS sized alone.
-     - transfer rows
-     - ratio 4.961 to 5.024
+     - zt_ratio row, 30 samples at five corners
+     - 4.882 to 5.107 at 3 sigma (ss_cold)
    * - 6
      - Peaking highest at ss with bcs passives; the conveyor is a
        second-order section of its own.
      - serious
-     - Fifth corner ss_hot_bcs; CF and C_leg set there; conveyor damped.
-     - step, loop, ac (conveyor peaking)
-     - overshoot 6.3 % and 6.9 %, TIA margins 82.5 and 68.9 deg, conveyor
-       peaking 0.39 dB (ss_hot_bcs)
+     - Fifth corner ss_hot_bcs; CF and C_leg set there; conveyor damped by
+       R4.
+     - step and loop rows
+     - overshoot 8.6 % and 9.3 %, TIA margins 74.6 and 61.5 deg
+       (ss_hot_bcs)
    * - 7
      - Conveyor loop closing through the shared Y node.
      - serious
      - VREF decoupled and measured with the real follower inside the
        receiver.
-     - conveyor_loop (150 samples), vref_margin
-     - loop gain 0.397, VREF margin 68.6 deg
+     - conveyor_loop (every sample), vref_margin
+     - loop gain 0.317, VREF margin 67.1 deg (ss_hot_bcs)
    * - 8
      - VREF noise does not cancel between conveyors above 35 MHz.
      - moderate
      - R_REF filtered by 10 pF; the replica's X carries 500 fF like the
        photodiode.
      - noise row and its stretch row
-     - 29.5 nA rms (ss_hot_bcs)
+     - 29.7 nA rms (ss_hot_bcs)
    * - 9
      - Overload and recovery not covered by any bench.
      - moderate
      - Overload bench with project rows.
-     - overload_recovery, range_settle (printed)
-     - 24.7 ns and 19.0 ns (ss_hot)
+     - overload_recovery, range_settle
+     - 17.9 ns and 140.3 ns (ss_hot)
 
-Findings on the revised plan
-----------------------------
+Review of the first circuit
+---------------------------
 
 .. list-table::
    :header-rows: 1
@@ -106,138 +110,259 @@ Findings on the revised plan
      - Covered by
      - Figure
    * - 10
-     - The start-up row passes with both conveyors dead: VREF, VB and OUT
+     - M_TIA leaves saturation at full scale where V_T is low (-105 mV at
+       ff, 125 C, 2.7 V with wcs passives); the 50 kOhm bandwidth falls to
+       57 MHz there.
+     - serious
+     - A dark offset sink at IN copied from the IREF diode (5 uA, 24 uA on
+       the 10 kOhm range) raises the dark OUT by 0.24 V on both ranges (see
+       "M_TIA out of saturation at full scale").
+     - tia_headroom row; crossings
+     - 256 mV (ss_hot, 30 samples); 200.5 mV and bw50 72.5 MHz at ff,
+       125 C, 2.7 V, wcs
+   * - 11
+     - M6c out of saturation on the 50 kOhm range at four corners; VC was
+       set for M7c at 100 uA.
+     - serious
+     - VC follows I_S: a quarter-size copy of the replica's M5 runs through
+       a unit of M6c on a long unit of M6 (see "Flip mirror cascode bias").
+     - flip_cascode_m6c and flip_cascode_m7c rows; crossings
+     - M6c 159.6 mV, M7c 243.5 mV (ss_hot); M6c 106.7 mV at ff, 125 C,
+       2.7 V, wcs
+   * - 12
+     - The ratio judged without mismatch, with 0.5 um RF and R_leg: mean
+       less 3 sigma 4.862 at ss_cold over 300 samples.
+     - serious
+     - RF at 1 um and R_leg at 2 um wide, ratio trimmed again at tt.
+     - zt_ratio row, 30 samples at five corners
+     - as finding 5
+   * - 13
+     - The VREF follower device out of saturation at fast and hot.
+     - moderate
+     - The follower runs in weak inversion at a longer L with its level
+       shift at a third of its density.
+     - vref_follower_headroom row; crossings
+     - 306.1 mV (ss_hot); 204.9 mV at ff, 125 C, 3.6 V, wcs
+   * - 14
+     - Power taken in the dark only.
+     - minor
+     - The power bench takes the worst of dark and full scale on both
+       ranges.
+     - power row
+     - 6.48 mW (tt)
+   * - 15
+     - The TIA block bench loads IN with 150 fF, the core presents about
+       44 fF.
+     - minor
+     - Not done yet. The model's block benches must load IN as the
+       extracted core does.
+     - model_agreement row
+     - pending (python_model)
+   * - 16
+     - VB kicked through M8's C_gd recovers over 100 ns and leaves a 0.2 to
+       0.6 % tail 20 ns after an edge.
+     - minor
+     - VB's diode at 200 uA with 1.5 pF. The slow part is gone, but the
+       chain's own ring keeps the 50 kOhm figure at 20 ns above 0.1 % at
+       slow corners (see "VB recovery tail").
+     - step bench, tail10_pct and tail50_pct
+     - 10 kOhm at most 0.03 %; 50 kOhm 0.21 % (ss_hot), 0.26 %
+       (ss_hot_bcs); open (step_tail_slow_hot)
+   * - 17
+     - The kit's DRC deck misses wide lines beside wide lines and N+ areas
+       only partly beyond 20 um of a tie.
+     - serious (for the layout)
+     - layout/check_rules.py measures both, with test layouts at and past
+       each limit; a 'tool:' row records the gap.
+     - the rule script's tests, ``make rules``, core:drc
+     - 0 violations on the core; kit_deck_gaps
+
+Findings of the project's reviews
+---------------------------------
+
+P1 to P4 came from the review of the revised plan, P5 to P8 from the
+review of the changed plan, P9 to P13 from the block designs, P14 to P18
+from the review of the corner repairs (a 4 to 5 flip mirror at the time),
+and P19 to P21 from the review of the plan as built, with the core drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 12 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - P1
+     - The start-up row passed with both conveyors dead: VREF, VB and OUT
        reach their dark values whether or not a conveyor carries current.
      - serious
-     - settle_us also waits for X of both conveyors to reach the operating
-       point; a second run applies IREF 10 us after the ramp; each conveyor
-       has a start-up PMOS on VB. With the start-up PMOS removed the bench
-       still started at tt and ss_cold (14.5 and 15.3 us), so the bench does
-       not show that the device is needed; it stays as a guarantee against
-       the zero-current state.
+     - settle_us also waits for X of both conveyors; a second run applies
+       IREF 10 us after the ramp; each conveyor has a start-up PMOS on VB.
      - startup row (both runs)
-     - 15.5 us (ss_hot)
-   * - 11
+     - 15.6 us (ss_hot)
+   * - P2
      - conveyor_gain and pm_vref_deg taken at an unstated range and light
-       level, while M1 runs from 20 to 150 uA.
+       level.
      - moderate
-     - conveyor_gain is the highest of main and replica, dark and full
-       scale, both ranges; pm_vref_deg the lowest of those four states.
+     - Highest loop gain and lowest margin of main and replica, dark and
+       full scale, both ranges.
      - loop bench
      - as finding 7
-   * - 12
+   * - P3
      - Once drawn, ccii_core would have no break ports, so the conveyor loop
        could not be opened on the extracted core.
      - serious
-     - ccii_core brings out G_DRIVE and G_SENSE of both conveyors;
-       receiver_open and receiver share one netlist.
-     - loop bench; the layout must keep both nets apart
-     - pending until the core is drawn
-   * - 13
+     - ccii_core brings out G_DRIVE and G_SENSE of both conveyors as
+       separate nets; receiver_open and receiver share one netlist.
+     - loop bench on the extracted core; core:lvs
+     - as finding 7
+   * - P4
      - The plan dropped the project's own check of LU.b and the wide-metal
        spacing rules.
      - moderate
-     - A klayout.db script of the project's, with test layouts that break
-       each rule.
-     - not built yet
-     - pending (layout_rule_script)
-
-Findings on the changed plan
-----------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 28 12 18
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Figure
-   * - 14
-     - A single cascode cannot hold M7 at M6's V_DS: IN sits 0.2 to 0.3 V
-       below V_GS6 at 100 uA and VC is fixed while I_S steps by five. The
-       reviewer's deck gave 42 to 54 mV at ss_hot for VC of 1.5 and 1.4 V.
+     - layout/check_rules.py.
+     - as finding 17
+     - as finding 17
+   * - P5
+     - A single cascode cannot hold M7 at M6's V_DS while I_S steps by five.
      - moderate
      - Wide-swing flip mirror: M6c from the same VC, gates taken above
        M6c.
-     - zero row, M7 and M7c margins
-     - nominal difference 2.2 mV at tt (18 mV before); M7 45 mV
-       (ss_hot_bcs), M7c 165 mV (ss_hot)
-   * - 15
+     - flip mirror margin rows
+     - M7 78.6 mV (ss_cold, 30 samples)
+   * - P6
      - A rule script built like the kit's LU.b passes an N+ strip that is
        only partly beyond 20 um of a tie.
      - moderate
-     - The script measures N+ outside wells less the 20 um tie zone, with
-       test layouts at and just past each limit, a clean core, and a missing
-       GDS that must fail.
-     - not built yet
-     - pending (layout_rule_script)
-   * - 16
-     - The IREF source had no compliance: it pulled the pin below ground
-       with VDD at 0, and its 10 MOhm fed VB before IREF arrived.
+     - The script measures N+ outside wells less the 20 um tie zone.
+     - the rule script's partial-strip test
+     - as finding 17
+   * - P7
+     - The IREF source had no compliance and pulled its pin below ground.
      - minor
-     - The start-up bench models the source with a current and shunt that
-       fade near 0 V and follow one enable.
+     - The start-up bench's source fades out near 0 V and follows one
+       enable.
      - startup bench
-     - as finding 10
-   * - 17
+     - as P1
+   * - P8
      - The late-IREF run had no stated origin for its time.
      - minor
-     - Both runs count from the end of the ramp, as the locked row does;
-       the R_REF filter is 10 pF.
+     - Both runs count from the end of the ramp, as the locked row does.
      - startup bench
-     - ramp run 0.5 us, late run 15.5 us (ss_hot)
-
-Findings from the block designs
--------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 28 12 18
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Figure
-   * - 18
-     - At full scale OUT sits 0.5 V below V_GS(M_TIA), and M_TIA leaves
-       saturation wherever V_T is below the swing. The TIA's loop gain
-       halves at full scale at every corner.
+     - as P1
+   * - P9
+     - At full scale OUT sat 0.5 V below V_GS(M_TIA).
      - moderate
-     - None yet. Candidates: a DC current of about I_S/2 sunk at IN, or a
-       source follower at OUT. Rows still hold because ac takes the lowest
-       bandwidth of dark, half and full scale.
-     - zero bench (M_TIA margin), ac
-     - M_TIA margin -45 mV (ss_hot, full scale); bw50 72.6 MHz (ss_hot)
-   * - 19
-     - 5 pF on VREF alone leaves a plain flipped follower with 3.5 deg of
-       margin at 250 uA and an impedance peak of 2.9 kOhm.
+     - as finding 10
+     - tia_headroom row
+     - as finding 10
+   * - P10
+     - 5 pF on VREF alone left a plain flipped follower with 3.5 deg of
+       margin at 250 uA.
      - serious
-     - A resistor and capacitor on the follower's drive node and 40 pF of
-       decoupling damped by 100 Ohm, besides 5 pF directly on VREF.
-     - vref_margin row; bias_block bench
-     - 68.6 deg (ss_hot_bcs)
-   * - 20
-     - VREF follows the rppd corner, 540 to 660 mV, not at most 0.6 V.
+     - A resistor and capacitor on the drive node and 20 pF of decoupling
+       damped by 100 Ohm, besides 5 pF directly on VREF.
+     - vref_margin row
+     - as finding 7
+   * - P11
+     - VREF follows the rppd corner, 540 to 660 mV.
      - moderate
-     - Headroom judged with the real VREF at both ss corners.
+     - Headroom judged with the real VREF at every corner.
      - zero bench margins
      - as finding 4
-   * - 21
-     - IREF and VB are one net, which a subcircuit cannot join without a
+   * - P12
+     - IREF and VB were one net, which a subcircuit cannot join without a
        device.
      - serious
-     - One square of rppd joins them inside bias (see doc/failures).
+     - IREF has its own diode; VB is a mirror of it at twenty times the
+       current (see "Reference pin not joined to VB").
      - every chain bench
      - all rows measured
-   * - 22
+   * - P13
      - The TIA sized alone let the conveyor's peaking through: 19.4 %
        overshoot at tt.
      - serious
-     - CF raised to 18 fF, conveyor mirrors enlarged (see doc/failures).
+     - CF raised, conveyor mirrors enlarged, R4 at 5.2 kOhm (see
+       "Overshoot on the 50 kOhm range").
      - step rows
      - as finding 6
+   * - P14
+     - With the 4 to 5 flip mirror the zero row missed: 51.65 mV at
+       ss_cold.
+     - serious
+     - Replica 1 to 1, dark offset from the IREF diode, wide RS switch,
+       3 um flip mirror (see "Zero-light difference after the 4 to 5
+       mirror").
+     - zero row
+     - as finding 1
+   * - P15
+     - RANGE had two thresholds: between them OUT rose to 2.39 V at tt.
+     - serious
+     - One decoder drives the leg and both RS switches (RANGE_ON).
+     - range_mid_level row
+     - see P19
+   * - P16
+     - VB and VREF came from one mirror chain 15 % off: VREF 0.675 V, M4
+       margin -32 mV with IREF 20 % high.
+     - serious
+     - VREF from a unit copy of IREF into a long rppd, VB from its own
+       mirror (see "VREF set through the VB mirror").
+     - zero bench margins
+     - VREF 0.599 V (tt)
+   * - P17
+     - VREF's recovery reached IN through the 4 to 5 mirror.
+     - moderate
+     - Replica 1 to 1 (see "VREF recovery seen through the 4 to 5
+       mirror").
+     - step bench, tail figures
+     - as finding 16
+   * - P18
+     - The plan's text no longer described the circuit.
+     - minor
+     - doc/architecture.rst rewritten to the circuit as built.
+     - reading
+     - none
+   * - P19
+     - With one decoder the switches still turned on at different RANGE_ON
+       levels (RS and the sink near V_T, the TG near 1.6 V), so over about
+       2 mV of RANGE OUT rose by 936 mV at tt. The overload bench's 10 mV
+       steps missed it.
+     - moderate
+     - The decoder's first stage is a Schmitt trigger; the bench sweeps in
+       1 mV steps both ways, dark and at 5 uA (see "RANGE with two
+       thresholds").
+     - range_mid_level row, every corner
+     - 0.008 mV (ss_hot_bcs); 933.7 mV at tt with the old decoder
+   * - P20
+     - The start-up row read 50 us at tt and ss_cold: the final values came
+       from an op that fell back to a transient from time zero, with VDD
+       off.
+     - serious
+     - Final values from a third receiver on a DC supply (see "Start-up
+       final values at time zero").
+     - startup row
+     - as P1
+   * - P21
+     - Without IREF the conveyors rest with G at VDD and PD near 2 V,
+       drawing about 70 uA each, not with G near 0 V as the plan said.
+     - minor
+     - The plan's start-up section now says so. Recovery after IREF arrives
+       takes about 5.5 us and lies inside the late run.
+     - startup row, late run
+     - as P1
+
+Checks that found nothing
+-------------------------
+
+The review of the plan as built also ran these, with no fault found:
+the zero-light difference without mismatch at all five corners (-1.1 to
+-2.1 mV), the margins with IREF 20 % high and low at fast and hot corners
+(least 68 mV, M6c at ff, 125 C, 2.7 V with wcs passives), the 50 kOhm
+bandwidth at ss_hot with IREF 20 % low (68.3 MHz), the stability rows at
+ff_cold, overload recovery, RANGE toggling under light and start-up with
+RANGE high. It did not run prbs, the loop bench under mismatch, overload on
+the 10 kOhm range, or IREF off by 20 % in the start-up, loop and step
+benches.

@@ -5,7 +5,7 @@ The conveyor core (``ccii_core``: both conveyors, the flip mirror, the VC
 generator and the two capacitors) is drawn by one klayout.db script,
 ``layout/ccii_core.py``, from the kit's PCells (nmosHV, pmosHV, rppd, cmim).
 ``make layout`` writes ``build/gds/ccii_core.gds`` with the top cell
-``ccii_core``. The core measures 113.9 um by 135.4 um (15,413 um2).
+``ccii_core``. The core measures 109.9 um by 135.4 um (14,872 um2).
 
 The script reads the finger sizes from ``cells/ccii.sp`` and
 ``cells/ccii_core.sp``, so a resized device needs only a rerun. It stops
@@ -52,8 +52,8 @@ sit outside the columns and reach them in Metal4. G_DRIVE and G_SENSE of
 each conveyor are separate nets with their own ports, to be joined outside
 the core.
 
-The 400 fF match capacitor (XR) and the 30 um x 30 um VC capacitor take
-the bottom right corner. Each top plate leaves through TopVia1 to a Metal5 island off the MIM
+The 500 fF match capacitor on XR (18.3 um square) and the 1.35 pF VC
+capacitor (30 um square) take the bottom right corner. Each top plate leaves through TopVia1 to a Metal5 island off the MIM
 and drops to Metal4, and each bottom plate reaches a substrate tie rail
 through a Metal5 tab and a via stack. No Metal4, Metal5 or TopMetal1 lies
 over the conveyor arrays.
@@ -71,8 +71,9 @@ M3, M4, M5, main and replica      one row of twelve 10 um x 1 um fingers, M3 M3'
                                   M5 M5' mirrored about the centre                        end, at VDD
 M1 and M2 of each conveyor        cross-coupled quad of 5 um x 0.5 um fingers, ABBA over  one at each row
                                   BAAB (A is M1)                                          end, at VSS
-M6 (four units) and M7 (five)     one row, BABABABAB                                      one at each end
-M6c (four units) and M7c (five)   one row, BABABABAB, above M6 and M7                     one at each end
+M6 and M7, four units each       one row of 9 um x 3 um fingers, ABBAABBA                one at each end
+M6c and M7c, four units each     one row of 16 um x 0.5 um fingers, ABBAABBA, above M6   one at each end
+                                  and M7
 RS of both conveyors              one row, main and replica segments alternate but at     one segment at
                                   the centre, RS_B of each conveyor symmetric about it    each end, at VSS
 M_range of both conveyors         one row of 10 um x 0.5 um fingers, ABBA four times      one at each end
@@ -135,11 +136,14 @@ VSS                Metal1     bottom substrate tie rail
 Verification
 ------------
 
-``signoff run signoff/core.toml --only drc,lvs,pex`` passes all three. DRC
-is the kit's deck on one thread, LVS matches 35 devices and 12 ports, and
-the extraction holds 469 fF of wiring. The configuration still lacks the
-project's row on the core, so a full run ends in FAIL on the spec check
-until that row and its bench are written.
+``signoff run signoff/core.toml`` passes DRC (the kit's deck), LVS, the
+extraction and the core's own row, core_zero_spread, with the planted layout
+fault refused by LVS. The row takes the dark current that the core leaves at
+IN on each range, turns it into the output difference between ranges with
+ideal 50 and 10 kOhm feedback, and holds its standard deviation over 30
+fixed-seed samples to 16.7 mV at each of the five corners, a third of the
+specification's 50 mV. In ``signoff/receiver.toml`` the core is listed with
+its layout, so every chain bench runs the extracted netlist.
 
 Node capacitance
 ----------------
@@ -160,14 +164,14 @@ OUT_R, for example:
 =================  ======================  ==================  ==================
 Net                Schematic estimate      Extracted, to VSS   Extracted, total
 =================  ======================  ==================  ==================
-PD (X, main)       20 fF                   5.9 fF              11.1 fF
-XR (X, replica)    none                    10.0 fF             16.9 fF
-D_MAIN             10 fF                   2.8 fF              24.8 fF
-G_SENSE_MAIN       5 fF                    2.5 fF              6.7 fF
-G_DRIVE_MAIN       5 fF                    4.7 fF              17.4 fF
-G_DRIVE_REPLICA    5 fF                    5.0 fF              18.5 fF
-IN                 15 fF                   4.1 fF              21.9 fF
-OUT_R              10 fF                   35.9 fF             58.9 fF
+PD (X, main)       20 fF                   5.7 fF              11.0 fF
+XR (X, replica)    none                    10.4 fF             17.1 fF
+D_MAIN             10 fF                   2.9 fF              24.2 fF
+G_SENSE_MAIN       5 fF                    2.5 fF              6.5 fF
+G_DRIVE_MAIN       5 fF                    4.7 fF              17.3 fF
+G_DRIVE_REPLICA    5 fF                    4.8 fF              18.3 fF
+IN                 15 fF                   3.8 fF              19.4 fF
+OUT_R              10 fF                   32.3 fF             52.9 fF
 =================  ======================  ==================  ==================
 
 PD stays within its estimate and G_SENSE close to it. D, G_DRIVE, IN and
@@ -176,15 +180,17 @@ than in the wires:
 
 - Magic's IHP technology counts every gate area as poly over substrate or
   well (87 aF/um2), on top of the gate capacitance that the device model
-  holds. The 243 um2 of M6 and M7 gates put 21 fF on OUT_R this way, and
+  holds. The 216 um2 of M6 and M7 gates put 19 fF on OUT_R this way, and
   the 60 um2 of M3 to M5 gates put 5 fF on each D node, which appears as
   capacitance to VDD through the N-well.
 - The rest of D_MAIN's 10 fF to VDD comes from the M3 drain strips and the
   gate poly over the N-well.
 - IN couples to K and J (7 fF) across each M7c finger, between its drain
   and source strips.
-- XR carries the 400 fF match capacitor as a device, which is not in these
+- XR carries the 500 fF match capacitor as a device, which is not in these
   figures.
 
-The chain benches see these loads once they run on the extracted core in
-place of the schematic's estimates.
+The schematic of the core no longer carries estimated wire loads. The
+chain benches run the extracted core, so every row of the receiver sees
+these loads, gate-area term included. The table comes from
+``signoff extract signoff/core.toml ccii_core`` on the layout as built.

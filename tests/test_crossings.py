@@ -20,7 +20,12 @@ def test_other_corner_is_not_read():
         crossings.parse_figures("zero tt: dvout0_mv=1.0\n", "zero", "ff_hot")
 
 
-@pytest.mark.parametrize("line", ["zero tt: dvout0_mv=nan", "zero tt: dvout0_mv=", "zero tt: 3.0"])
+def test_spread_of_repeated_figure():
+    figures = crossings.parse_figures("ac tt: f3db=7.25e+07..1.78e+08, bw50_mhz=73.1", "ac", "tt")
+    assert figures == {"ac.f3db": (7.25e7, 1.78e8), "ac.bw50_mhz": 73.1}
+
+
+@pytest.mark.parametrize("line", ["zero tt: dvout0_mv=1..", "zero tt: dvout0_mv=1..2..3", "zero tt: dvout0_mv=nan", "zero tt: dvout0_mv=", "zero tt: 3.0"])
 def test_garbled_figure_fails(line):
     with pytest.raises(crossings.CrossingError):
         crossings.parse_figures(line, "zero", "tt")
@@ -36,6 +41,13 @@ def test_lower_limit(value, status):
 @pytest.mark.parametrize("value, status", [(-51, "MISS"), (-49, "met"), (49, "met"), (51, "MISS")])
 def test_window(value, status):
     assert crossings.judge(value, {"min": -50, "max": 50}) == status
+
+
+@pytest.mark.parametrize("spread, status", [((59.0, 70.0), "MISS"), ((61.0, 70.0), "met"),
+                                            ((-60.0, 10.0), "MISS"), ((-10.0, 60.0), "MISS")])
+def test_spread_judged_on_both_ends(spread, status):
+    row = {"min": 60} if spread[1] == 70.0 else {"min": -50, "max": 50}
+    assert crossings.judge(spread, row) == status
 
 
 def test_rows_follow_includes(tmp_path, monkeypatch):

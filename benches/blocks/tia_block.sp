@@ -6,6 +6,8 @@ vss VSS 0 0
 * BIAS
 xm_bias VB VB VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 ibias VB 0 10u
+xm_iref IREF IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=1   $ as the IREF diode in bias
+iiref IREF 0 10u
 
 * INPUT AND LOAD
 iin 0 IN dc 0 ac 1
@@ -26,7 +28,7 @@ xm_vt vt_drain vt_gate 0 0 sg13_hv_nmos w=40u l=0.45u ng=8
 vvt_gate vt_gate 0 0.8
 vvt_drain vt_drain 0 1.0
 
-xdut IN GATE OUT VB VB RANGE range_on VDD VSS tia
+xdut IN GATE OUT VB IREF RANGE range_on VDD VSS tia
 
 .control
 set noaskquit

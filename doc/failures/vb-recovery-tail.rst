@@ -6,5 +6,12 @@ edge. VB was kicked by 7.7 mV through M8's gate-drain capacitance and
 recovered over about 100 ns, because the diode that held it ran at 10 uA.
 
 Fix: bias multiplies IREF by twenty into the PMOS diode at VB (200 uA) and
-puts 1.5 pF from VB to VDD. VB now settles within 20 ns of an edge. The
-step bench prints the tail on both ranges.
+puts 1.5 pF from VB to VDD. VB now settles within 20 ns of an edge, and the
+slow part of the tail is at most 0.02% from 30 ns after an edge.
+
+Status: on the 50 kOhm range the step bench still reads 0.21% (ss_hot) and
+0.26% (ss_hot_bcs) at 20 ns. That is the chain's own settling, a ring near
+125 MHz that passes through 0.6% at 15 ns and 0.08% at 22 ns, not a bias
+node. The 10 kOhm range reads at most 0.03%. The attempts are listed in
+"VREF recovery seen through the 4 to 5 mirror", and signoff/pending keeps
+step_tail_slow_hot open.
