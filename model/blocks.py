@@ -1,0 +1,192 @@
+import math
+import os
+
+import numpy as np
+
+from model.chain import Conveyor, ModelError, Tia
+
+# Every block is fitted over the same band. It reaches past the 10 kOhm
+# bandwidth and stops short of the conveyor's own high-frequency poles.
+FIT_START = 1e6
+FIT_STOP = 500e6
+SCALE = 1e9     # rad/s, keeps the least-squares columns of one order
+
+
+# READING
+
+def read_table(path, columns, min_rows=10):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise ModelError(f"{path}: empty")
+    names = lines[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise ModelError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
+    if len(rows) < min_rows:
+        raise ModelError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: frequency does not rise")
+    return {name: data[:, names.index(name)] for name in ["frequency"] + list(columns)}
+
+
+def complex_column(table, name):
+    return table[f"{name}_re"] + 1j * table[f"{name}_im"]
+
+
+def read_state(folder, state):
+    """Two-port data of the core and the TIA at one range and photocurrent.
+
+    Every current is the one into the block from its holder, so each ratio
+    below is an impedance, an admittance or a gain of the block itself.
+    """
+    drive_in = read_table(os.path.join(folder, f"drive_in_{state}.txt"),
+                          [f"{name}_{part}" for name in ("x", "core", "in", "out") for part in ("re", "im")])
+    drive_out = read_table(os.path.join(folder, f"drive_out_{state}.txt"),
+                           [f"{name}_{part}" for name in ("core", "in", "out") for part in ("re", "im")])
+    frequency = drive_in["frequency"]
+    if len(frequency) != len(drive_out["frequency"]) or not np.allclose(frequency, drive_out["frequency"]):
+        raise ModelError(f"{folder}: state {state} has two frequency grids")
+    return {
+        "frequency": frequency,
+        "z_in": -complex_column(drive_in, "x"),
+        "a_i": complex_column(drive_in, "core"),
+        "y_c": -complex_column(drive_out, "core"),
+        "y11": -complex_column(drive_in, "in"),
+        "y21": -complex_column(drive_in, "out"),
+        "y12": -complex_column(drive_out, "in"),
+        "y22": -complex_column(drive_out, "out"),
+    }
+
+
+def read_noise(path):
+    table = read_table(path, ["density"])
+    if np.any(table["density"] < 0):
+        raise ModelError(f"{path}: negative noise density")
+    return table["frequency"], table["density"]
+
+
+# FITS
+
+def fit_band(frequency):
+    band = (frequency >= FIT_START) & (frequency <= FIT_STOP)
+    if np.count_nonzero(band) < 10:
+        raise ModelError(f"fewer than 10 points between {FIT_START:.3g} and {FIT_STOP:.3g} Hz")
+    return band
+
+
+def solve_complex(columns, target):
+    """Real unknowns x of sum(columns[k] x[k]) = target, least squares over real and imaginary parts."""
+    matrix = np.column_stack(columns)
+    matrix = np.vstack([matrix.real, matrix.imag])
+    right = np.concatenate([target.real, target.imag])
+    solution, _, rank, _ = np.linalg.lstsq(matrix, right, rcond=None)
+    if rank < len(columns):
+        raise ModelError("fit is singular")
+    return solution
+
+
+# Y = G + s C
+def fit_admittance(frequency, admittance):
+    band = fit_band(frequency)
+    omega = 2 * math.pi * frequency[band]
+    conductance = float(np.mean(admittance[band].real))
+    capacitance = float(np.sum(omega * admittance[band].imag) / np.sum(omega ** 2))
+    return conductance, capacitance
+
+
+# Z = (a0 + a1 s) / (1 + b s), by Levy's linearisation Z = a0 + a1 s - b s Z
+def fit_first_order(frequency, impedance):
+    band = fit_band(frequency)
+    s = 2j * math.pi * frequency[band] / SCALE
+    z = impedance[band]
+    a0, a1, b = solve_complex([np.ones_like(s), s, -s * z], z)
+    return a0, a1 / SCALE, b / SCALE
+
+
+# Z_in = [R_in + (s L_in || R_L)] || 1/(s C_x)
+# C_x is searched on a grid, and the rest is linear once it is taken off.
+def fit_input_impedance(frequency, impedance, steps=201, c_x_top=200e-15):
+    band = fit_band(frequency)
+    s = 2j * math.pi * frequency
+    best = None
+    for c_x in np.linspace(0, c_x_top, steps):
+        series = 1 / (1 / impedance - s * c_x)
+        a0, a1, b = fit_first_order(frequency, series)
+        if b <= 0 or a1 / b <= a0:
+            continue
+        model = 1 / ((1 + s * b) / (a0 + a1 * s) + s * c_x)
+        error = float(np.sum(np.abs(model[band] / impedance[band] - 1) ** 2))
+        if best is None or error < best[0]:
+            best = (error, a0, a1, b, c_x)
+    if best is None:
+        raise ModelError("input impedance has no inductive part to fit")
+    _, r_in, a1, b, c_x = best
+    r_l = a1 / b - r_in
+    return r_in, r_l * b, r_l, c_x
+
+
+# A_i = A_0 / (1 + a1 s + a2 s^2), by A_i = A_0 - a1 s A_i - a2 s^2 A_i
+def fit_current_gain(frequency, gain):
+    band = fit_band(frequency)
+    s = 2j * math.pi * frequency[band] / SCALE
+    a = gain[band]
+    a_0, a1, a2 = solve_complex([np.ones_like(s), -s * a, -s ** 2 * a], a)
+    if a1 <= 0 or a2 <= 0:
+        raise ModelError(f"current gain does not fit two stable poles (a1 = {a1:.3g}, a2 = {a2:.3g})")
+    w_c = SCALE / math.sqrt(a2)
+    return a_0, w_c, math.sqrt(a2) / a1
+
+
+def fit_conveyor(state):
+    frequency = state["frequency"]
+    r_in, l_in, r_l, c_x = fit_input_impedance(frequency, state["z_in"])
+    a_0, w_c, q_c = fit_current_gain(frequency, state["a_i"])
+    g_c, c_c = fit_admittance(frequency, state["y_c"])
+    return Conveyor(r_in=r_in, l_in=l_in, r_l=r_l, c_x=c_x, a_0=a_0, w_c=w_c, q_c=q_c, g_c=g_c, c_c=c_c)
+
+
+# pi model: Y_F = -y12, gm = y21 - y12, Y_in = y11 + y12, Y_out = y22 + y12
+def fit_tia(state, feedback_50k=None):
+    """TIA of one state. On the 10 kOhm range, feedback_50k is the (RF, CF)
+    pair of the 50 kOhm range, and what the leg adds is fitted on its own."""
+    frequency = state["frequency"]
+    y_f = -state["y12"]
+    gm, _ = fit_admittance(frequency, state["y21"] - state["y12"])
+    g_in, c_in = fit_admittance(frequency, state["y11"] + state["y12"])
+    g_out, c_out = fit_admittance(frequency, state["y22"] + state["y12"])
+    if gm <= 0:
+        raise ModelError(f"TIA gm is {gm:.3g} S, so M_TIA is not conducting")
+    if feedback_50k is None:
+        g_f, c_f = fit_admittance(frequency, y_f)
+        if g_f <= 0:
+            raise ModelError(f"feedback conductance is {g_f:.3g} S")
+        return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=1 / g_f, c_f=c_f)
+
+    # Z_leg = R_TG + R_leg / (1 + s R_leg C_leg) = (a0 + a1 s) / (1 + b s)
+    r_f, c_f = feedback_50k
+    s = 2j * math.pi * frequency
+    leg = 1 / (y_f - 1 / r_f - s * c_f)
+    a0, a1, b = fit_first_order(frequency, leg)
+    if b <= 0:
+        raise ModelError("leg impedance has no capacitance across R_leg")
+    r_tg = a1 / b
+    r_leg = a0 - r_tg
+    if r_tg < 0 or r_leg <= 0:
+        raise ModelError(f"leg splits into R_TG = {r_tg:.3g} and R_leg = {r_leg:.3g} Ohm")
+    return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=r_f, c_f=c_f,
+               r_tg=r_tg, r_leg=r_leg, c_leg=b / r_leg)
