@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 
 BLOCKS := tia_block bias_block
 
-.PHONY: table blocks test unit rules signoff crossings layout plot prbs-source clean
+.PHONY: table blocks test unit rules signoff crossings layout plot plots prbs-source clean
 
 # chain benches at the typical corner, then their rows
 table: layout
@@ -23,6 +23,24 @@ blocks: layout
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# datasheet plots from the benches' curves, one simulation at a time
+# signoff sim clears a bench's whole spec folder on every call, so each
+# corner's run folder is copied to build/plots before the next corner runs.
+PLOT_RUNS := build/plots
+PLOT_CORNERS := tt ss_hot ss_hot_bcs
+TRANSFER_CORNERS := tt ss_hot ss_hot_bcs ss_cold ff_cold
+
+plots: layout
+	@rm -rf $(PLOT_RUNS)
+	@for run in $(foreach bench,ac step noise,$(addprefix $(bench):,$(PLOT_CORNERS))) \
+	    $(addprefix transfer:,$(TRANSFER_CORNERS)); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
+	  mkdir -p $(PLOT_RUNS)/$$bench; \
+	  cp -r build/signoff/$(basename $(notdir $(CONFIG))).sim.$$bench/spec/$$bench/$$corner $(PLOT_RUNS)/$$bench/ || exit 1; \
+	done
+	$(PYTHON) doc/plots.py --runs $(PLOT_RUNS)
 
 test: unit rules signoff
 

@@ -37,6 +37,7 @@ foreach range 0 1
     let in_dc = v(xrx.in)
     alter vhold dc = $&in_dc
     ac dec 40 1e5 5e9
+    wrdata ac{$range}_{$share}.txt mag(v(out))
 
     * chain
     let f3db = -1

@@ -19,5 +19,7 @@ foreach range 0 1
     echo "noise10_na = $&total_na"
   end
 end
+wrdata noise50.txt noise1.inoise_spectrum
+wrdata noise10.txt noise3.inoise_spectrum
 .endc
 .end

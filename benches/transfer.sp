@@ -12,6 +12,7 @@ xrx pd out range iref vdd 0 receiver
 .control
 set num_threads=1
 dc vlevel 0 10 0.1
+wrdata transfer50.txt v(out)
 let x = v(level) * 1e-6
 let y = v(out)
 let w = (x ge 0.999e-6) * (x le 9.001e-6)
@@ -22,6 +23,7 @@ let zt50_kohm = -mean(w*(x - mx)*(y - my)) / mean(w*(x - mx)^2) / 1e3
 alterparam rng = 1
 reset
 dc vlevel 0 50 0.5
+wrdata transfer10.txt v(out)
 let x = v(level) * 1e-6
 let y = v(out)
 let w = (x ge 4.995e-6) * (x le 45.005e-6)

@@ -11,7 +11,7 @@ iiref IREF 0 10u
 
 * INPUT AND LOAD
 iin 0 IN dc 0 ac 1
-cin IN 0 150f        $ conveyor output
+cin IN 0 55f         $ extracted core at IN, as the model bench fits it
 cload OUT 0 500f
 
 * LOOP BREAK

@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+# Writes doc/characteristics.inc, the datasheet's table of electrical
+# characteristics. The file is generated from the values.csv of the sign-off
+# runs and must not be edited by hand.
+import argparse
+import csv
+import math
+import os
+import sys
+
+CHAIN = "extracted core; tia and bias schematic"
+
+# ROWS
+# (row, parameter, conditions, unit, source, run)
+ROWS = [
+    ("bw_50k", "-3 dB bandwidth, 50 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
+    ("bw_10k", "-3 dB bandwidth, 10 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
+    ("zt_50k", "Transimpedance, 50 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
+    ("zt_10k", "Transimpedance, 10 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
+    ("zt_ratio", "Transimpedance ratio", "mean and 3 sigma, 30 samples", "", CHAIN, "receiver"),
+    ("zero_light_difference", "Zero-light difference, 50 less 10 kOhm", "mean and 3 sigma, 30 samples", "mV", CHAIN, "receiver"),
+    ("overshoot_50k", "Overshoot, 50 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
+    ("overshoot_10k", "Overshoot, 10 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
+    ("noise_50k", "Input-referred noise, 50 kOhm", ".noise, 10 Hz to 40 MHz", "nA rms", CHAIN, "receiver"),
+    ("power", "Supply power", "tt, 3.3 V, worse range, dark or full scale", "mW", CHAIN, "receiver"),
+    ("function", "PRBS7 bit errors", "100 Mb/s, both ranges", "", CHAIN, "receiver"),
+    ("tia_margin_50k", "TIA loop phase margin, 50 kOhm", "", "deg", CHAIN, "receiver"),
+    ("tia_margin_10k", "TIA loop phase margin, 10 kOhm", "", "deg", CHAIN, "receiver"),
+    ("conveyor_loop", "Conveyor local loop gain, peak", "every sample", "", CHAIN, "receiver"),
+    ("vref_margin", "VREF follower phase margin", "lowest of four states", "deg", CHAIN, "receiver"),
+    ("startup", "Start-up time", "after a 10 us supply ramp, or IREF 10 us late", "us", CHAIN, "receiver"),
+    ("overload_recovery", "Overload recovery", "100 uA for 200 ns, 50 kOhm, to 10 mV", "ns", CHAIN, "receiver"),
+    ("range_settle", "Settling after a RANGE change", "under 5 uA, to 10 mV", "ns", CHAIN, "receiver"),
+    ("range_mid_level", "OUT beyond its end values", "RANGE swept both ways, 1 mV steps", "mV", CHAIN, "receiver"),
+    ("tia_headroom", "M_TIA saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    ("model_bw_50k", "Model -3 dB bandwidth, 50 kOhm", "block benches of the corner", "MHz", "model", "receiver"),
+    ("model_agreement", "Model against transistors, bw 50 kOhm", "absolute difference", "%", "model", "receiver"),
+    ("core_zero_spread", "Core dark difference, standard deviation", "30 samples", "mV", "extracted core", "core"),
+]
+
+
+class TableError(Exception):
+    pass
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a values.csv that signoff wrote."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values.csv (needs row, where and value columns)")
+        for number, line in enumerate(reader, start=2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: value '{line['value']}' is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{number}: value is {value}")
+            values.setdefault(line["row"], []).append((line["where"] or "", value))
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+def spread(entries):
+    """Least, typical and greatest value of a row.
+
+    The typical value is the one at tt, or the mean of the values at tt where
+    there are several (the two 3 sigma bounds of a mismatch row, or its samples).
+    """
+    if not entries:
+        raise TableError("row has no values")
+    typical = [value for where, value in entries if where.split(",")[0].split(" ")[0] == "tt"]
+    values = [value for _, value in entries]
+    return min(values), (sum(typical) / len(typical) if typical else None), max(values)
+
+
+def number(value):
+    if value is None:
+        return "-"
+    return f"{value:.4g}"
+
+
+def table(values_by_run):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 24 8 8 8 8 18", "",
+             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Source (run)"]
+    for row, parameter, conditions, unit, source, run in ROWS:
+        if run not in values_by_run:
+            raise TableError(f"no values of the {run} run")
+        if row not in values_by_run[run]:
+            raise TableError(f"{run} run has no row {row}")
+        low, typical, high = spread(values_by_run[run][row])
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(low)}", f"     - {number(typical)}",
+                  f"     - {number(high)}", f"     - {unit}", f"     - {source} ({run})"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the datasheet's table of electrical characteristics")
+    parser.add_argument("--receiver", default="build/signoff/receiver/spec/values.csv")
+    parser.add_argument("--core", default="build/signoff/core/spec/values.csv")
+    parser.add_argument("--out", default="doc/characteristics.inc")
+    arguments = parser.parse_args(argv)
+    try:
+        text = table({"receiver": read_values(arguments.receiver), "core": read_values(arguments.core)})
+    except TableError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as handle:
+        handle.write(".. Generated by doc/characteristics.py from the sign-off runs' values.csv; do not edit.\n\n")
+        handle.write(text)
+    print(f"characteristics: wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
