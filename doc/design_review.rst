@@ -15,7 +15,8 @@ its layout and the TIA and bias as schematics, worst over the five corners
 and, where the row has them, over the 30 fixed-seed mismatch samples of
 each corner. Operating margins are V_DS less V_DSAT as the zero bench prints
 them, least over dark and full scale on both ranges. Crossing figures come
-from ``make crossings`` (see "Crossing runs").
+from ``make crossings`` on the same circuit, without mismatch (see
+"Crossing runs").
 
 Review of the plan
 ------------------
@@ -119,7 +120,7 @@ Review of the first circuit
        "M_TIA out of saturation at full scale").
      - tia_headroom row; crossings
      - 256 mV (ss_hot, 30 samples); 200.5 mV and bw50 72.5 MHz at ff,
-       125 C, 2.7 V, wcs
+       125 C, 2.7 V, wcs; least at the crossings 200.3 mV
    * - 11
      - M6c out of saturation on the 50 kOhm range at four corners; VC was
        set for M7c at 100 uA.
@@ -127,8 +128,8 @@ Review of the first circuit
      - VC follows I_S: a quarter-size copy of the replica's M5 runs through
        a unit of M6c on a long unit of M6 (see "Flip mirror cascode bias").
      - flip_cascode_m6c and flip_cascode_m7c rows; crossings
-     - M6c 159.6 mV, M7c 243.5 mV (ss_hot); M6c 106.7 mV at ff, 125 C,
-       2.7 V, wcs
+     - M6c 159.6 mV, M7c 243.5 mV (ss_hot); least at the crossings
+       M6c 98.0 mV (ff, 125 C, 3.6 V, wcs)
    * - 12
      - The ratio judged without mismatch, with 0.5 um RF and R_leg: mean
        less 3 sigma 4.862 at ss_cold over 300 samples.
@@ -154,10 +155,11 @@ Review of the first circuit
      - The TIA block bench loads IN with 150 fF, the core presents about
        44 fF.
      - minor
-     - Not done yet. The model's block benches must load IN as the
-       extracted core does.
+     - The model's block bench holds the TIA at the chain's operating
+       point and adds the extracted core's own output admittance at IN
+       (55 fF fitted at ss_cold); the TIA block bench carries 55 fF.
      - model_agreement row
-     - pending (python_model)
+     - {model_error}
    * - 16
      - VB kicked through M8's C_gd recovers over 100 ns and leaves a 0.2 to
        0.6 % tail 20 ns after an edge.
