@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 
 BLOCKS := tia_block bias_block
 
-.PHONY: table blocks test unit rules signoff crossings layout plot plots prbs-source clean
+.PHONY: table blocks test unit rules signoff crossings eyes layout plot plots prbs-source clean
 
 # chain benches at the typical corner, then their rows
 table: layout
@@ -72,3 +72,16 @@ layout:
 
 plot: layout
 	$(PYTHON) layout/plot_layout.py
+
+# model bench at every corner, then the PRBS15 eyes at tt and at the worst
+# corners by the model's own figures. The model bench runs two ngspice decks
+# at once, so -j 1 keeps signoff to one corner at a time.
+EYE_CORNERS := tt ss_hot ss_hot_bcs ss_cold ff_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+eyes: layout
+	rm -f build/eyes/*.png build/eyes/*.json build/eyes/eyes.rst
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(EYE_CORNERS)) --samples 0 -j 1 --out build/eyes/model
+	$(PYTHON) model/eyes.py --models build/eyes/model/spec/model --corners $(EYE_CORNERS) --out build/eyes

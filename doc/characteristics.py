@@ -7,35 +7,41 @@ import csv
 import math
 import os
 import sys
+import tomllib
 
 CHAIN = "extracted core; tia and bias schematic"
 
 # ROWS
-# (row, parameter, conditions, unit, source, run)
+# (rows, parameter, conditions, unit, source, run). The first row of a line
+# gives the values; the others share its figure with another limit.
 ROWS = [
-    ("bw_50k", "-3 dB bandwidth, 50 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
-    ("bw_10k", "-3 dB bandwidth, 10 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
-    ("zt_50k", "Transimpedance, 50 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
-    ("zt_10k", "Transimpedance, 10 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
-    ("zt_ratio", "Transimpedance ratio", "mean and 3 sigma, 30 samples", "", CHAIN, "receiver"),
-    ("zero_light_difference", "Zero-light difference, 50 less 10 kOhm", "mean and 3 sigma, 30 samples", "mV", CHAIN, "receiver"),
-    ("overshoot_50k", "Overshoot, 50 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
-    ("overshoot_10k", "Overshoot, 10 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
-    ("noise_50k", "Input-referred noise, 50 kOhm", ".noise, 10 Hz to 40 MHz", "nA rms", CHAIN, "receiver"),
-    ("power", "Supply power", "tt, 3.3 V, worse range, dark or full scale", "mW", CHAIN, "receiver"),
-    ("function", "PRBS7 bit errors", "100 Mb/s, both ranges", "", CHAIN, "receiver"),
-    ("tia_margin_50k", "TIA loop phase margin, 50 kOhm", "", "deg", CHAIN, "receiver"),
-    ("tia_margin_10k", "TIA loop phase margin, 10 kOhm", "", "deg", CHAIN, "receiver"),
-    ("conveyor_loop", "Conveyor local loop gain, peak", "every sample", "", CHAIN, "receiver"),
-    ("vref_margin", "VREF follower phase margin", "lowest of four states", "deg", CHAIN, "receiver"),
-    ("startup", "Start-up time", "after a 10 us supply ramp, or IREF 10 us late", "us", CHAIN, "receiver"),
-    ("overload_recovery", "Overload recovery", "100 uA for 200 ns, 50 kOhm, to 10 mV", "ns", CHAIN, "receiver"),
-    ("range_settle", "Settling after a RANGE change", "under 5 uA, to 10 mV", "ns", CHAIN, "receiver"),
-    ("range_mid_level", "OUT beyond its end values", "RANGE swept both ways, 1 mV steps", "mV", CHAIN, "receiver"),
-    ("tia_headroom", "M_TIA saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
-    ("model_bw_50k", "Model -3 dB bandwidth, 50 kOhm", "block benches of the corner", "MHz", "model", "receiver"),
-    ("model_agreement", "Model against transistors, bw 50 kOhm", "absolute difference", "%", "model", "receiver"),
-    ("core_zero_spread", "Core dark difference, standard deviation", "30 samples", "mV", "extracted core", "core"),
+    (("bw_50k", "bw_50k_stretch"), "-3 dB bandwidth, 50 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
+    (("bw_10k",), "-3 dB bandwidth, 10 kOhm", "lowest of dark, half and full scale", "MHz", CHAIN, "receiver"),
+    (("zt_50k",), "Transimpedance, 50 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
+    (("zt_10k",), "Transimpedance, 10 kOhm", "10 to 90 % of full scale", "kOhm", CHAIN, "receiver"),
+    (("zt_ratio",), "Transimpedance ratio", "mean and 3 sigma, 30 samples", "", CHAIN, "receiver"),
+    (("zero_light_difference",), "Zero-light difference, 50 less 10 kOhm", "mean and 3 sigma, 30 samples", "mV", CHAIN, "receiver"),
+    (("overshoot_50k",), "Overshoot, 50 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
+    (("overshoot_10k",), "Overshoot, 10 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
+    (("noise_50k", "noise_50k_stretch"), "Input-referred noise, 50 kOhm", ".noise, 10 Hz to 40 MHz", "nA rms", CHAIN, "receiver"),
+    (("power",), "Supply power", "worse range, dark or full scale", "mW", CHAIN, "receiver"),
+    (("function", "function_tt"), "PRBS7 bit errors", "100 Mb/s, both ranges", "", CHAIN, "receiver"),
+    (("tia_margin_50k",), "TIA loop phase margin, 50 kOhm", "", "deg", CHAIN, "receiver"),
+    (("tia_margin_10k",), "TIA loop phase margin, 10 kOhm", "", "deg", CHAIN, "receiver"),
+    (("conveyor_loop",), "Conveyor local loop gain, peak", "every sample", "", CHAIN, "receiver"),
+    (("vref_margin",), "VREF follower phase margin", "lowest of four states", "deg", CHAIN, "receiver"),
+    (("startup",), "Start-up time", "after a 10 us supply ramp, or IREF 10 us late", "us", CHAIN, "receiver"),
+    (("overload_recovery",), "Overload recovery", "100 uA for 200 ns, 50 kOhm, to 10 mV", "ns", CHAIN, "receiver"),
+    (("range_settle",), "Settling after a RANGE change", "under 5 uA, to 10 mV", "ns", CHAIN, "receiver"),
+    (("range_mid_level",), "OUT beyond its end values", "RANGE swept both ways, 1 mV steps", "mV", CHAIN, "receiver"),
+    (("tia_headroom",), "M_TIA saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    (("flip_cascode_m6c",), "M6c saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    (("flip_cascode_m7c",), "M7c saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    (("flip_mirror_m7",), "M7 saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    (("vref_follower_headroom",), "VREF follower saturation margin", "dark and full scale, 30 samples", "mV", CHAIN, "receiver"),
+    (("model_bw_50k",), "Model -3 dB bandwidth, 50 kOhm", "block benches of the corner", "MHz", "model", "receiver"),
+    (("model_agreement",), "Model against transistors, bw 50 kOhm", "absolute difference", "%", "model", "receiver"),
+    (("core_zero_spread",), "Core dark difference, standard deviation", "30 samples", "mV", "extracted core", "core"),
 ]
 
 
@@ -84,18 +90,68 @@ def number(value):
     return f"{value:.4g}"
 
 
-def table(values_by_run):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 26 24 8 8 8 8 18", "",
-             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Source (run)"]
-    for row, parameter, conditions, unit, source, run in ROWS:
-        if run not in values_by_run:
-            raise TableError(f"no values of the {run} run")
-        if row not in values_by_run[run]:
-            raise TableError(f"{run} run has no row {row}")
-        low, typical, high = spread(values_by_run[run][row])
-        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {number(low)}", f"     - {number(typical)}",
-                  f"     - {number(high)}", f"     - {unit}", f"     - {source} ({run})"]
+def limit_text(entry):
+    """The limit of one [[spec]] entry as the datasheet prints it."""
+    low, high = entry.get("min"), entry.get("max")
+    for bound in (low, high):
+        if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
+            raise TableError(f"row {entry.get('name')}: limit {bound!r} is not a number")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f">= {low:g}"
+    elif high is not None:
+        text = f"<= {high:g}"
+    else:
+        raise TableError(f"row {entry.get('name')}: no min or max")
+    return text + (" stretch" if entry.get("stretch") else "")
+
+
+def read_limits(path, seen=None):
+    """{row: limit text} of the [[spec]] entries of a configuration and of the file it includes."""
+    seen = set() if seen is None else seen
+    if path in seen:
+        raise TableError(f"{path}: included twice")
+    seen.add(path)
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+    limits = {}
+    if "include" in config:
+        limits.update(read_limits(config["include"], seen))
+    for entry in config.get("spec", []):
+        if "name" not in entry:
+            raise TableError(f"{path}: a [[spec]] entry has no name")
+        limits[entry["name"]] = limit_text(entry)
+    return limits
+
+
+def table(values_by_run, limits_by_run):
+    """The list-table of every row; a row of a configuration missing from ROWS fails."""
+    listed = {(run, row) for rows, _, _, _, _, run in ROWS for row in rows}
+    for run, limits in limits_by_run.items():
+        for row in limits:
+            if (run, row) not in listed:
+                raise TableError(f"row {row} of the {run} configuration is not in the table")
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 24 20 14 7 7 7 7 14", "",
+             "   * - Parameter", "     - Conditions", "     - Limit", "     - Min", "     - Typ", "     - Max",
+             "     - Unit", "     - Source (run)"]
+    for rows, parameter, conditions, unit, source, run in ROWS:
+        if run not in values_by_run or run not in limits_by_run:
+            raise TableError(f"no values or limits of the {run} run")
+        if rows[0] not in values_by_run[run]:
+            raise TableError(f"{run} run has no row {rows[0]}")
+        for row in rows:
+            if row not in limits_by_run[run]:
+                raise TableError(f"{run} configuration has no row {row}")
+        low, typical, high = spread(values_by_run[run][rows[0]])
+        limit = "; ".join(limits_by_run[run][row] for row in rows)
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {limit}", f"     - {number(low)}",
+                  f"     - {number(typical)}", f"     - {number(high)}", f"     - {unit}", f"     - {source} ({run})"]
     return "\n".join(lines) + "\n"
 
 
@@ -103,10 +159,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's table of electrical characteristics")
     parser.add_argument("--receiver", default="build/signoff/receiver/spec/values.csv")
     parser.add_argument("--core", default="build/signoff/core/spec/values.csv")
+    parser.add_argument("--receiver-config", default="signoff/receiver.toml")
+    parser.add_argument("--core-config", default="signoff/core.toml")
     parser.add_argument("--out", default="doc/characteristics.inc")
     arguments = parser.parse_args(argv)
     try:
-        text = table({"receiver": read_values(arguments.receiver), "core": read_values(arguments.core)})
+        text = table({"receiver": read_values(arguments.receiver), "core": read_values(arguments.core)},
+                     {"receiver": read_limits(arguments.receiver_config), "core": read_limits(arguments.core_config)})
     except TableError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

@@ -159,7 +159,7 @@ Review of the first circuit
        point and adds the extracted core's own output admittance at IN
        (55 fF fitted at ss_cold); the TIA block bench carries 55 fF.
      - model_agreement row
-     - {model_error}
+     - 3.0 % at ss_hot, 0.8 to 1.9 % elsewhere (model bench)
    * - 16
      - VB kicked through M8's C_gd recovers over 100 ns and leaves a 0.2 to
        0.6 % tail 20 ns after an edge.
@@ -324,7 +324,8 @@ and P19 to P21 from the review of the plan as built, with the core drawn.
    * - P18
      - The plan's text no longer described the circuit.
      - minor
-     - doc/architecture.rst rewritten to the circuit as built.
+     - The plan ("Receiver front end: architecture") rewritten to the
+       circuit as built.
      - reading
      - none
    * - P19

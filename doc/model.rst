@@ -96,4 +96,5 @@ Limits of the model
 - The lumped TIA reads the 10 kOhm bandwidth about 5% high, because the
   output branch loses capacitance above 100 MHz (M8's Cgd behind VB) and
   one G + s C over the band cannot follow it.
-- The PRBS eye records are not built yet.
+- The PRBS15 eye records ("PRBS15 eye records") hold the dark state over the
+  whole swing from dark to full scale.

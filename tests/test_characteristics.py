@@ -51,18 +51,80 @@ def test_samples_at_tt_are_averaged():
     assert characteristics.spread(entries) == (250.0, 260.0, 270.0)
 
 
+# LIMITS
+
+@pytest.mark.parametrize("entry, text", [({"name": "a", "min": 40}, ">= 40"),
+                                         ({"name": "a", "max": 15}, "<= 15"),
+                                         ({"name": "a", "min": 4.85, "max": 5.15}, "4.85 to 5.15"),
+                                         ({"name": "a", "min": 60, "stretch": True}, ">= 60 stretch")])
+def test_limit_text(entry, text):
+    assert characteristics.limit_text(entry) == text
+
+
+@pytest.mark.parametrize("entry", [{"name": "a"}, {"name": "a", "min": "40"}, {"name": "a", "max": True}])
+def test_limit_text_garbled_fails(entry):
+    with pytest.raises(characteristics.TableError):
+        characteristics.limit_text(entry)
+
+
+def test_limits_follow_include(tmp_path):
+    limits = write(tmp_path / "a.limits.toml", '[[spec]]\nname = "bw"\nfigure = "ac.bw"\nmin = 40\n')
+    config = write(tmp_path / "a.toml", f'include = "{limits}"\n[[spec]]\nname = "own"\nfigure = "x.y"\nmax = 3\n')
+    assert characteristics.read_limits(config) == {"bw": ">= 40", "own": "<= 3"}
+
+
+@pytest.mark.parametrize("text", ["[[spec]\nname = 1\n", '[[spec]]\nfigure = "ac.bw"\nmin = 1\n'])
+def test_garbled_limits_fail(tmp_path, text):
+    with pytest.raises(characteristics.TableError):
+        characteristics.read_limits(write(tmp_path / "a.toml", text))
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(characteristics.TableError):
+        characteristics.read_limits(str(tmp_path / "none.toml"))
+
+
+def test_project_configurations_are_all_in_the_table():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    cwd = os.getcwd()
+    os.chdir(root)
+    try:
+        limits = {"receiver": characteristics.read_limits("signoff/receiver.toml"),
+                  "core": characteristics.read_limits("signoff/core.toml")}
+    finally:
+        os.chdir(cwd)
+    listed = {(run, row) for rows, _, _, _, _, run in characteristics.ROWS for row in rows}
+    assert {(run, row) for run in limits for row in limits[run]} == listed
+
+
 # TABLE
 
+def every_row(values):
+    limits = {"receiver": {}, "core": {}}
+    for rows, _, _, _, _, run in characteristics.ROWS:
+        values[run].setdefault(rows[0], [("tt", 2.0), ("ss_hot", 1.0), ("ff_cold", 3.0)])
+        for row in rows:
+            limits[run][row] = ">= 0"
+    return values, limits
+
+
 def test_table_needs_every_row():
+    _, limits = every_row({"receiver": {}, "core": {}})
     values = {"receiver": {"bw_50k": [("tt", 89.0)]}, "core": {}}
     with pytest.raises(characteristics.TableError):
-        characteristics.table(values)
+        characteristics.table(values, limits)
+
+
+def test_table_fails_on_a_row_it_does_not_list():
+    values, limits = every_row({"receiver": {}, "core": {}})
+    limits["core"]["new_row"] = "<= 1"
+    with pytest.raises(characteristics.TableError):
+        characteristics.table(values, limits)
 
 
 def test_table_of_every_row():
-    values = {"receiver": {}, "core": {}}
-    for row, _, _, _, _, run in characteristics.ROWS:
-        values[run][row] = [("tt", 2.0), ("ss_hot", 1.0), ("ff_cold", 3.0)]
-    text = characteristics.table(values)
+    values, limits = every_row({"receiver": {}, "core": {}})
+    text = characteristics.table(values, limits)
     assert text.count("   * - ") == len(characteristics.ROWS) + 1
-    assert "     - 1\n     - 2\n     - 3\n" in text
+    assert "     - >= 0\n     - 1\n     - 2\n     - 3\n" in text
+    assert "     - >= 0; >= 0\n" in text

@@ -99,19 +99,20 @@ foreach range 0 1
 
     * NOISE IN THE DARK
     * The chain noise at IN would reach the core through ehold_c, so the core
-    * is held from a fixed source at the same voltage instead.
+    * is held from a fixed source at the same voltage instead. The sweep runs
+    * past 40 MHz to 1.6 GHz, the Nyquist frequency of the eye records.
     if $share = 0
       op
       let in_dc = v(in)
       alter vhold_c dc = $&in_dc
       alter ehold_c gain = 0
-      noise v(sense_c) ipd_c dec 20 10 40e6
+      noise v(sense_c) ipd_c dec 20 10 1.6e9
       setplot previous
       let density = onoise_spectrum
       wrdata noise_core_r{$range}.txt density
       alter ehold_c gain = 1
       alter vhold_c dc = 0
-      noise v(out_n) iin_n dec 20 10 40e6
+      noise v(out_n) iin_n dec 20 10 1.6e9
       setplot previous
       let density = inoise_spectrum
       wrdata noise_tia_r{$range}.txt density

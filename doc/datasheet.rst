@@ -1,0 +1,180 @@
+Dual-range photodiode receiver front end
+========================================
+
+The front end turns the photocurrent of a plastic-optical-fibre photodiode
+into a voltage for a limiting amplifier at up to 100 Mb/s. It is hard IP in
+IHP SG13G2, built from sg13_hv MOS devices, rppd resistors and cap_cmim
+capacitors. A current conveyor holds the photodiode's cathode at VREF, so the
+shunt-feedback TIA behind it never sees the diode's 500 fF. A replica
+conveyor sinks the conveyor's standing current at the TIA input, so the dark
+output does not move with range. RANGE selects a transimpedance of 50 kOhm
+for 0 to 10 uA or 10 kOhm for 0 to 50 uA.
+
+::
+
+                 VDD
+                  |
+     PD o--X--[ccii main]--------+-----------[tia]------o OUT (500 fF)
+           |       |             |  IN      RF 50k      |
+          RS      Y|             |    leg + TG (RANGE_ON)
+           |       +---VREF---+  +-- dark offset sink (IREF copy)
+          VSS              [ccii replica]--[M6/M6c, M7/M7c] sinks I_S at IN
+                                 |      \__ VC follows I_S
+     IREF o-----[bias]-----VREF, VB         RANGE o--[Schmitt]--RANGE_ON
+
+The conveyor core (both conveyors, the flip mirror and its cascode bias) is
+drawn as one matched layout of 109.9 um by 135.4 um. The TIA and the bias
+generator are schematics.
+
+.. figure:: ccii_core_layout.png
+   :width: 60%
+
+   Conveyor core layout, drawn from the GDS that ``make layout`` builds.
+
+Pins
+----
+
+======  =========  =========================================================
+Pin     Direction  Function
+======  =========  =========================================================
+PD      in         photodiode cathode, anode at VSS; photocurrent flows out
+                   of the pin and the pin is held at VREF (0.6 V)
+OUT     out        about 0.24 V above V_GS(M_TIA) in the dark (1.29 V at
+                   tt), falling by Z_T times the photocurrent
+RANGE   in         CMOS level with hysteresis; low selects 50 kOhm, high
+                   10 kOhm
+IREF    in         reference current, 10 uA drawn out of the pin
+VDD     supply     2.7 to 3.6 V
+VSS     supply     ground
+======  =========  =========================================================
+
+Operating conditions
+--------------------
+
+=============================  ===========================  =============
+Parameter                      Value                        Unit
+=============================  ===========================  =============
+Supply                         2.7 to 3.6                   V
+Junction temperature           -40 to 125                   C
+Photocurrent, RANGE low        0 to 10                      uA
+Photocurrent, RANGE high       0 to 50                      uA
+Photodiode capacitance         500                          fF
+Load on OUT                    500                          fF
+IREF                           10                           uA
+RANGE thresholds               1.74 to 2.20 rising,         V
+                               0.91 to 1.22 falling
+=============================  ===========================  =============
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners of the sign-off (tt at
+27 C and 3.3 V; ss at 125 C and 2.7 V with wcs and with bcs passives; ss at
+-40 C and 2.7 V; ff at -40 C and 3.6 V) and, where the conditions say so,
+over 30 fixed-seed mismatch samples at each corner. Typical is the tt
+value, or the tt mean of a mismatch row. Every figure comes from
+``signoff run`` on the configuration named in the last column: the
+receiver's figures with the conveyor core extracted from its layout and
+the TIA and bias as schematics, the core's own row on the extracted core
+alone, and the model's figures from the Python model fed by block benches
+at the same corner.
+
+.. include:: characteristics.inc
+
+The short benches were also run at seven crossings of process,
+temperature, supply and passives (see "Crossing runs"), where no row
+missed.
+
+Frequency and step response
+---------------------------
+
+.. figure:: plot_ac.png
+   :width: 90%
+
+   Transimpedance against frequency in the dark on both ranges, ac bench
+   at tt, ss_hot and ss_hot_bcs (extracted core; tia and bias schematic).
+
+.. figure:: plot_step.png
+   :width: 90%
+
+   Response to a 10 MHz, 10 uA square wave with 1 ns edges on both ranges,
+   step bench at tt and ss_hot_bcs (extracted core; tia and bias
+   schematic).
+
+In the step bench of the receiver run the 50 kOhm range is within 0.06 %
+of its final level 25 ns after an edge at ss_hot and ss_hot_bcs (0.26 % at
+20 ns), and the 10 kOhm range within 0.03 % at 20 ns.
+
+Noise and DC transfer
+---------------------
+
+.. figure:: plot_noise.png
+   :width: 90%
+
+   Input-referred noise current density on the 50 kOhm range, noise bench
+   at tt and ss_hot_bcs (extracted core; tia and bias schematic).
+
+.. figure:: plot_transfer.png
+   :width: 90%
+
+   OUT against photocurrent on both ranges, transfer bench (extracted core;
+   tia and bias schematic).
+
+Eye diagrams
+------------
+
+Long records come from the model, which takes every parameter from block
+benches at the corner (see "Small-signal model of the receiver" and
+"PRBS15 eye records"). The model's noise is added as a seeded random
+sequence shaped by its input-referred density. ``make eyes`` made the
+figures below.
+
+.. figure:: eye_50k_tt.png
+   :width: 70%
+
+   PRBS15 at 100 Mb/s, 50 kOhm range, dark to 10 uA, model at tt.
+
+.. figure:: eye_10k_tt.png
+   :width: 70%
+
+   PRBS15 at 100 Mb/s, 10 kOhm range, dark to 50 uA, model at tt.
+
+.. figure:: eye_50k_2ua_ss_hot_bcs.png
+   :width: 70%
+
+   PRBS15 at 100 Mb/s, 50 kOhm range, dark to 2 uA, model at ss_hot_bcs,
+   the lowest Q of the eye records (Q 19.4, 2 uA on the 50 kOhm range, from the model).
+
+Application notes
+-----------------
+
+IREF
+   The front end needs 10 uA drawn out of IREF. VREF is IREF times an
+   on-chip rppd, and the standing currents are VREF over rppd, so I_S
+   follows IREF and not the sheet resistance. An IREF 20 % low still gives
+   68 MHz on the 50 kOhm range at ss_hot. When VDD is up and IREF is
+   absent, both conveyors rest with their gate node at VDD and draw about
+   70 uA each. They reach the operating point about 5.5 us after IREF
+   arrives, and the start-up row covers an IREF that comes 10 us after the
+   supply.
+
+Decoupling
+   VREF carries 5 pF directly and 20 pF damped by 100 Ohm inside the IP,
+   and VB carries 1.5 pF to VDD, so neither needs a pin. The benches feed
+   VDD from an ideal source, so supply rejection has not been
+   characterised. VDD should be decoupled next to the block.
+
+RANGE switching under light
+   RANGE switches the feedback leg, the standing current of both conveyors
+   and the dark offset sink together, from one Schmitt trigger. OUT settles
+   within 10 mV of its new level within 140 ns of a RANGE edge under 5 uA,
+   so RANGE should change between frames. A RANGE level held between the
+   thresholds keeps the range last selected: swept rail to rail and back
+   in 1 mV steps, OUT stays within 0.01 mV of the span of its two end
+   values (range_mid_level row).
+
+Overload
+   100 uA on the 50 kOhm range, ten times full scale, drives OUT to its
+   lower limit. After 200 ns of it OUT is back within 10 mV of its dark
+   level within 18 ns. Overload on the 10 kOhm range and currents well
+   above 100 uA have not been run.

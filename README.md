@@ -49,7 +49,8 @@ schematics.
 | Conveyor loop gain, every sample | at most 0.9 | 0.317 | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
 | VREF follower phase margin | at least 45 deg | 67.1 deg | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
 | Start-up after a 10 us ramp | at most 20 us | 15.6 us | ss_hot | receiver | extracted core; tia and bias schematic |
-| Model against transistors, 50 kOhm bandwidth | at most 15 % | not built | | | |
+| Model against transistors, 50 kOhm bandwidth | at most 15 % | 3.0 % | ss_hot | receiver | model and extracted core |
+| Model's 50 kOhm bandwidth (project row, guards the model's fault) | at least 40 MHz | 70.7 MHz | ss_hot | receiver | model |
 | Overload recovery (project row, stretch) | at most 100 ns | 17.9 ns | ss_hot | receiver | extracted core; tia and bias schematic |
 | Settling after a RANGE change (project row, stretch) | at most 200 ns | 140.3 ns | ss_hot | receiver | extracted core; tia and bias schematic |
 | OUT beyond its end values, RANGE swept (project row) | at most 10 mV | 0.008 mV | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
@@ -58,13 +59,15 @@ schematics.
 | VREF follower margin, 30 samples (project row) | at least 0 mV | 306.1 mV | ss_hot | receiver | extracted core; tia and bias schematic |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
 | Core DRC, LVS, extraction, area | pass | pass, 14,872 um2 | | core | layout |
+| PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) | | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model |
 
-The verdict of the receiver run is SIGNOFF OPEN: every row above is met
-except the model row, which is not built. The core run ends in SIGNOFF
-PASS. Only a last line of SIGNOFF PASS is signed off. What is still open
+Every row above is met. The receiver run and the core run each end in
+SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. What is still open
 stands in `signoff/pending`, which CI prints. The short benches were also
 run at seven crossings of process, temperature, supply and passives
-(`doc/crossings.rst`), with no row missed.
+(`doc/crossings.rst`), with no row missed. One target of the design
+review that is not a row, the 50 kOhm step's tail 20 ns after an edge,
+stays open in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
@@ -91,7 +94,9 @@ project's own layout rule check on the drawn core, and then `signoff run`
 on every configuration in `signoff/`. `bash .ci/run` installs what is
 missing, runs `make test` and prints `signoff/pending`. `make blocks` runs
 the TIA and bias block benches at every corner, `make crossings` the short
-benches at the crossings, and `make plot` redraws the layout picture.
+benches at the crossings, `make eyes` the model's PRBS15 eye records
+(`doc/eyes.rst`), `make plots` the datasheet's curves from a sign-off run's
+folder, and `make plot` the layout picture.
 
 What the project needs:
 
@@ -100,7 +105,7 @@ What the project needs:
 - ngspice 45, Magic and netgen, with the IHP SG13G2 PDK under `$PDK_ROOT`.
 - KLayout (the `klayout` binary for the layout script and the Python
   module for the rule check and the picture).
-- Python 3 with numpy and pytest (`requirements.txt`).
+- Python 3 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Files
 
@@ -111,5 +116,6 @@ What the project needs:
 | `benches/` | ngspice decks, one a bench, `measure.py` (PRBS slicing, overshoot, settling, loop gain) and `crossings.py` |
 | `benches/blocks/`, `benches/core/` | block benches of the TIA and the bias generator, the core's own bench |
 | `signoff/` | the configurations, the locked limits (a copy, never edited) and the pending list |
+| `model/` | the small-signal model of the chain (`chain.py`), its fit from the block benches (`blocks.py`), the model bench's post (`bench.py`) and the eye records (`eyes.py`) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
-| `doc/` | plan, design review, layout, crossings, design failures |
+| `doc/` | datasheet, plan, design review, model, eye records, layout, crossings, design failures, and the scripts of the datasheet's plots and table |
