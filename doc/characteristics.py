@@ -10,6 +10,7 @@ import sys
 import tomllib
 
 CHAIN = "extracted core; tia and bias schematic"
+CORNERS = ("tt", "ss_hot", "ss_hot_bcs", "ss_cold", "ff_cold")   # the sign-off's five corners
 
 # ROWS
 # (rows, parameter, conditions, unit, source, run). The first row of a line
@@ -24,7 +25,7 @@ ROWS = [
     (("overshoot_50k",), "Overshoot, 50 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
     (("overshoot_10k",), "Overshoot, 10 kOhm", "10 MHz, 10 uA p-p, 1 ns edges", "%", CHAIN, "receiver"),
     (("noise_50k", "noise_50k_stretch"), "Input-referred noise, 50 kOhm", ".noise, 10 Hz to 40 MHz", "nA rms", CHAIN, "receiver"),
-    (("power",), "Supply power", "worse range, dark or full scale", "mW", CHAIN, "receiver"),
+    (("power",), "Supply power", "tt, 3.3 V, worse range, dark or full scale", "mW", CHAIN, "receiver"),
     (("function", "function_tt"), "PRBS7 bit errors", "100 Mb/s, both ranges", "", CHAIN, "receiver"),
     (("tia_margin_50k",), "TIA loop phase margin, 50 kOhm", "", "deg", CHAIN, "receiver"),
     (("tia_margin_10k",), "TIA loop phase margin, 10 kOhm", "", "deg", CHAIN, "receiver"),
@@ -104,6 +105,9 @@ def limit_text(entry):
         text = f"<= {high:g}"
     else:
         raise TableError(f"row {entry.get('name')}: no min or max")
+    corners = entry.get("corners")
+    if corners and set(corners) != set(CORNERS):
+        text += " at " + ", ".join(corners)
     return text + (" stretch" if entry.get("stretch") else "")
 
 

@@ -77,9 +77,18 @@ value, or the tt mean of a mismatch row. Every figure comes from
 receiver's figures with the conveyor core extracted from its layout and
 the TIA and bias as schematics, the core's own row on the extracted core
 alone, and the model's figures from the Python model fed by block benches
-at the same corner.
+at the same corner. The run is ``.ci/run`` on a clean clone of commit
+f9c9355 on 2026-12-24, where ``signoff run`` ended in SIGNOFF PASS on both
+configurations. ``doc/characteristics.py`` wrote the table below from that
+run's two ``values.csv`` files, with each row's limit read from the
+configurations. Limits marked stretch are the specification's stretch
+goals.
 
 .. include:: characteristics.inc
+
+The curves below were drawn by ``make plots`` from single-corner runs of
+the same benches; ``doc/plots.py`` run on the folders of the sign-off run
+above draws the same four files byte for byte.
 
 The short benches were also run at seven crossings of process,
 temperature, supply and passives (see "Crossing runs"), where no row

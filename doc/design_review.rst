@@ -167,9 +167,11 @@ Review of the first circuit
      - VB's diode at 200 uA with 1.5 pF. The slow part is gone, but the
        chain's own ring keeps the 50 kOhm figure at 20 ns above 0.1 % at
        slow corners (see "VB recovery tail").
-     - step bench, tail10_pct and tail50_pct
+     - step bench, tail10_pct and tail50_pct; the model's PRBS15 eye
+       records
      - 10 kOhm at most 0.03 %; 50 kOhm 0.21 % (ss_hot), 0.26 %
-       (ss_hot_bcs); open (step_tail_slow_hot)
+       (ss_hot_bcs); open (step_tail_slow_hot). Noise-free eye opening
+       at full scale 98.5 to 100 % (model, ``make eyes``)
    * - 17
      - The kit's DRC deck misses wide lines beside wide lines and N+ areas
        only partly beyond 20 um of a tie.

@@ -56,7 +56,9 @@ def test_samples_at_tt_are_averaged():
 @pytest.mark.parametrize("entry, text", [({"name": "a", "min": 40}, ">= 40"),
                                          ({"name": "a", "max": 15}, "<= 15"),
                                          ({"name": "a", "min": 4.85, "max": 5.15}, "4.85 to 5.15"),
-                                         ({"name": "a", "min": 60, "stretch": True}, ">= 60 stretch")])
+                                         ({"name": "a", "min": 60, "stretch": True}, ">= 60 stretch"),
+                                         ({"name": "a", "max": 0, "corners": ["tt"]}, "<= 0 at tt"),
+                                         ({"name": "a", "max": 1, "corners": list(characteristics.CORNERS)}, "<= 1")])
 def test_limit_text(entry, text):
     assert characteristics.limit_text(entry) == text
 
