@@ -86,9 +86,9 @@ goals.
 
 .. include:: characteristics.inc
 
-The curves below were drawn by ``make plots`` from single-corner runs of
-the same benches; ``doc/plots.py`` run on the folders of the sign-off run
-above draws the same four files byte for byte.
+The curves below were drawn by ``doc/plots.py`` from the bench folders of
+the same sign-off run. ``make plots`` draws them from single-corner runs of
+the same benches, and gave the same pictures byte for byte.
 
 The short benches were also run at seven crossings of process,
 temperature, supply and passives (see "Crossing runs"), where no row
