@@ -128,7 +128,7 @@ Review of the first circuit
      - VC follows I_S: a quarter-size copy of the replica's M5 runs through
        a unit of M6c on a long unit of M6 (see "Flip mirror cascode bias").
      - flip_cascode_m6c and flip_cascode_m7c rows; crossings
-     - M6c 159.6 mV, M7c 243.5 mV (ss_hot); least at the crossings
+     - M6c 159.6 mV, M7c 243.4 mV (ss_hot); least at the crossings
        M6c 98.0 mV (ff, 125 C, 3.6 V, wcs)
    * - 12
      - The ratio judged without mismatch, with 0.5 um RF and R_leg: mean

@@ -55,7 +55,7 @@ schematics.
 | Settling after a RANGE change (project row, stretch) | at most 200 ns | 140.3 ns | ss_hot | receiver | extracted core; tia and bias schematic |
 | OUT beyond its end values, RANGE swept (project row) | at most 10 mV | 0.008 mV | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
 | M_TIA margin, 30 samples (project row) | at least 0 mV | 256 mV | ss_hot | receiver | extracted core; tia and bias schematic |
-| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 159.6 / 243.5 / 78.6 mV | ss_hot, ss_hot, ss_cold | receiver | extracted core; tia and bias schematic |
+| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 159.6 / 243.4 / 78.6 mV | ss_hot, ss_hot, ss_cold | receiver | extracted core; tia and bias schematic |
 | VREF follower margin, 30 samples (project row) | at least 0 mV | 306.1 mV | ss_hot | receiver | extracted core; tia and bias schematic |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
 | Core DRC, LVS, extraction, area | pass | pass, 14,872 um2 | | core | layout |
