@@ -76,12 +76,9 @@ plot: layout
 # model bench at every corner, then the PRBS15 eyes at tt and at the worst
 # corners by the model's own figures. The model bench runs two ngspice decks
 # at once, so -j 1 keeps signoff to one corner at a time.
-EYE_CORNERS := tt ss_hot ss_hot_bcs ss_cold ff_cold
-comma := ,
-empty :=
-space := $(empty) $(empty)
+EYE_CORNERS := tt,ss_hot,ss_hot_bcs,ss_cold,ff_cold
 
 eyes: layout
 	rm -f build/eyes/*.png build/eyes/*.json build/eyes/eyes.rst
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(EYE_CORNERS)) --samples 0 -j 1 --out build/eyes/model
+	signoff sim $(CONFIG) model --corner $(EYE_CORNERS) --samples 0 -j 1 --out build/eyes/model
 	$(PYTHON) model/eyes.py --models build/eyes/model/spec/model --corners $(EYE_CORNERS) --out build/eyes

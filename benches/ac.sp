@@ -19,6 +19,8 @@ vhold in_held 0 dc 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let full = vector(2)
 let full[0] = 10e-6
 let full[1] = 50e-6

@@ -20,8 +20,11 @@ class MeasureError(Exception):
 
 # READING
 
-def read_table(path, min_rows=2):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, min_rows=2, columns=()):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A header without every name in columns fails before the rows are read.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -29,6 +32,9 @@ def read_table(path, min_rows=2):
     if len(lines) < 1 + min_rows:
         raise MeasureError(f"{path}: fewer than {min_rows} rows")
     names = lines[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -40,9 +46,8 @@ def read_table(path, min_rows=2):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds nan or inf")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: {names[0]} runs backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

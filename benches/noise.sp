@@ -8,6 +8,8 @@ xrx pd out range iref vdd 0 receiver
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach range 0 1
   alterparam rng = $range
   reset

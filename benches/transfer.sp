@@ -11,6 +11,8 @@ xrx pd out range iref vdd 0 receiver
 * SWEEP TO FULL SCALE, LEAST-SQUARES SLOPE FROM 10 TO 90 PERCENT
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 dc vlevel 0 10 0.1
 wrdata transfer50.txt v(out)
 let x = v(level) * 1e-6

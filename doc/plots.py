@@ -11,6 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from benches import measure  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_hot_bcs", "ss_cold", "ff_cold")
 RANGES = {50: 0, 10: 1}  # kOhm against the benches' range index
 FULL_SCALE_UA = {50: 10, 10: 50}
@@ -33,39 +36,15 @@ def run_folder(runs, bench, corner):
     return folder
 
 
-def read_columns(path, columns, names=None, min_rows=10):
-    """Columns of an ngspice wrdata file as float arrays.
-
-    Pass the expected header in `names` for a file written with wr_vecnames,
-    or None for a file with no header line.
-    """
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
-    if names is not None:
-        if not lines:
-            raise PlotError(f"{path}: empty, expected the header {' '.join(names)}")
-        number, header = lines.pop(0)
-        if header != list(names):
-            raise PlotError(f"{path}:{number}: header is {' '.join(header)}, expected {' '.join(names)}")
-    if len(lines) < min_rows:
-        raise PlotError(f"{path}: {len(lines)} data rows, expected at least {min_rows}")
-
-    rows = []
-    for number, fields in lines:
-        if len(fields) != columns:
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: holds nan or inf")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise PlotError(f"{path}: first column runs backwards")
-    return tuple(data[:, index] for index in range(columns))
+def read_columns(path, names, min_rows=10):
+    """Columns of an ngspice wrdata file whose header must be `names`."""
+    try:
+        table = measure.read_table(path, min_rows)
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from None
+    if list(table) != list(names):
+        raise PlotError(f"{path}: header is {' '.join(table)}, expected {' '.join(names)}")
+    return tuple(table[name] for name in names)
 
 
 def check_span(path, scale, start, stop, relative=1e-6):
@@ -77,21 +56,23 @@ def check_span(path, scale, start, stop, relative=1e-6):
 
 def read_ac(runs, corner, kohm):
     path = os.path.join(run_folder(runs, "ac", corner), f"ac{RANGES[kohm]}_0.txt")
-    frequency, magnitude = read_columns(path, 2)
+    frequency, magnitude = read_columns(path, ("frequency", "mag(v(out))"))
     check_span(path, frequency, 1e5, 5e9)
     return frequency, magnitude
 
 
 def read_step(runs, corner, kohm):
     path = os.path.join(run_folder(runs, "step", corner), f"step{kohm}.txt")
-    time, out, light = read_columns(path, 3, names=("time", "v(out)", "v(light)"))
+    time, out, light = read_columns(path, ("time", "v(out)", "v(light)"))
     check_span(path, time, 0, 320e-9)
     return time, out, light
 
 
 def read_noise(runs, corner, kohm):
     path = os.path.join(run_folder(runs, "noise", corner), f"noise{kohm}.txt")
-    frequency, density = read_columns(path, 2)
+    # ngspice names the deck's two noise runs noise1 and noise3
+    plot = {50: "noise1", 10: "noise3"}[kohm]
+    frequency, density = read_columns(path, ("frequency", f"{plot}.inoise_spectrum"))
     # The noise sweep ends on its last 20-a-decade point below 40 MHz, where the ac sweep adds its stop.
     check_span(path, frequency, 10, 10 ** 7.6)
     if np.any(density <= 0):
@@ -101,7 +82,7 @@ def read_noise(runs, corner, kohm):
 
 def read_transfer(runs, corner, kohm):
     path = os.path.join(run_folder(runs, "transfer", corner), f"transfer{kohm}.txt")
-    level, out = read_columns(path, 2)
+    level, out = read_columns(path, ("v-sweep", "v(out)"))
     check_span(path, level, 0, FULL_SCALE_UA[kohm])
     return level, out
 

@@ -11,11 +11,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..")))
-sys.path.insert(0, os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "benches")))
 
+from benches import measure  # noqa: E402
 from model import blocks, chain  # noqa: E402
 from model.chain import ModelError  # noqa: E402
-import measure  # noqa: E402
 
 BLOCK_DECK = "benches/model/blocks.sp"
 CHAIN_DECKS = ["benches/ac.sp", "benches/noise.sp"]
@@ -146,10 +145,7 @@ def state_figures(conveyor, tia):
 
 
 def model_noise(folder, range_index, conveyor):
-    frequency, core = blocks.read_noise(os.path.join(folder, f"noise_core_r{range_index}.txt"))
-    tia_frequency, tia = blocks.read_noise(os.path.join(folder, f"noise_tia_r{range_index}.txt"))
-    if len(frequency) != len(tia_frequency) or not np.allclose(frequency, tia_frequency):
-        raise ModelError(f"noise of range {RANGES[range_index]} kOhm: core and TIA have two frequency grids")
+    frequency, core, tia = blocks.read_noise_pair(folder, range_index)
     density = chain.input_noise_density(frequency, core, tia, conveyor)
     return chain.noise_rms(frequency, density) * 1e9
 

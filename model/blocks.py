@@ -3,6 +3,7 @@ import os
 
 import numpy as np
 
+from benches import measure
 from model.chain import Conveyor, ModelError, Tia
 
 # Every block is fitted over the same band. It reaches past the 10 kOhm
@@ -15,33 +16,15 @@ SCALE = 1e9     # rad/s, keeps the least-squares columns of one order
 # READING
 
 def read_table(path, columns, min_rows=10):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise ModelError(f"{path}: empty")
-    names = lines[0]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise ModelError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {' '.join(fields)}") from None
-    if len(rows) < min_rows:
-        raise ModelError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: holds nan or inf")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    """Frequency and the named columns of an ngspice wrdata file."""
+    names = ["frequency"] + list(columns)
+    try:
+        table = measure.read_table(path, min_rows, names)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    if np.any(np.diff(table["frequency"]) <= 0):
         raise ModelError(f"{path}: frequency does not rise")
-    return {name: data[:, names.index(name)] for name in ["frequency"] + list(columns)}
+    return {name: table[name] for name in names}
 
 
 def complex_column(table, name):
@@ -78,6 +61,15 @@ def read_noise(path):
     if np.any(table["density"] < 0):
         raise ModelError(f"{path}: negative noise density")
     return table["frequency"], table["density"]
+
+
+def read_noise_pair(folder, range_index):
+    """Frequency, core and TIA noise densities of one range, on one grid."""
+    frequency, core = read_noise(os.path.join(folder, f"noise_core_r{range_index}.txt"))
+    tia_frequency, tia = read_noise(os.path.join(folder, f"noise_tia_r{range_index}.txt"))
+    if len(frequency) != len(tia_frequency) or not np.allclose(frequency, tia_frequency):
+        raise ModelError(f"{folder}: core and TIA noise of range {range_index} have two frequency grids")
+    return frequency, core, tia
 
 
 # FITS

@@ -107,14 +107,6 @@ def load_parameters(path):
     return states
 
 
-def load_noise(folder, range_index):
-    frequency, core = blocks.read_noise(os.path.join(folder, f"noise_core_r{range_index}.txt"))
-    tia_frequency, tia = blocks.read_noise(os.path.join(folder, f"noise_tia_r{range_index}.txt"))
-    if len(frequency) != len(tia_frequency) or not np.allclose(frequency, tia_frequency):
-        raise ModelError(f"{folder}: core and TIA noise of range {range_index} have two frequency grids")
-    return frequency, core, tia
-
-
 @dataclasses.dataclass
 class Channel:
     conveyor: Conveyor
@@ -132,7 +124,7 @@ def load_channel(folder, range_name):
     index = RANGES[range_name]
     states = load_parameters(os.path.join(folder, "model_parameters.json"))
     conveyor, tia, _ = states[f"r{range_name[:2]}_s{STATE}"]
-    frequency, core, tia_noise = load_noise(folder, index)
+    frequency, core, tia_noise = blocks.read_noise_pair(folder, index)
     density = chain.input_noise_density(frequency, core, tia_noise, conveyor)
     return Channel(conveyor, tia, frequency, density)
 
@@ -442,7 +434,8 @@ def run_case(folder, corner, range_name, light_high, out, bits):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="PRBS15 eyes of the receiver's small-signal model")
     parser.add_argument("--models", required=True, help="folder with one model bench folder a corner")
-    parser.add_argument("--corners", nargs="+", required=True, help="corners the model bench ran, tt first")
+    parser.add_argument("--corners", type=lambda text: text.split(","), required=True,
+                        help="corners the model bench ran, comma-separated, tt first")
     parser.add_argument("--out", required=True)
     parser.add_argument("--repeat", type=int, default=1, help="PRBS15 periods in the record")
     arguments = parser.parse_args(argv)

@@ -284,7 +284,7 @@ def test_table_lists_every_case(tmp_path):
 
 
 def test_run_fails_on_a_missing_corner(tmp_path, capsys):
-    status = eyes.main(["--models", CASES, "--corners", "eyes_tt", "ss_hot", "--out", str(tmp_path)])
+    status = eyes.main(["--models", CASES, "--corners", "eyes_tt,ss_hot", "--out", str(tmp_path)])
     assert status == 1
     assert "no such file" in capsys.readouterr().err
     assert not os.path.exists(tmp_path / "eyes.rst")

@@ -229,6 +229,11 @@ def test_read_table_of_case():
     assert table["v(out)"][1] == pytest.approx(0.95)
 
 
+def test_read_table_names_a_missing_column():
+    with pytest.raises(measure.MeasureError, match="no column v.long."):
+        measure.read_table(os.path.join(CASES, "wrdata_ok.txt"), columns=["time", "v(long)"])
+
+
 @pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt",
                                   "wrdata_header_only.txt", "no_such_file.txt"])
 def test_read_table_rejects_bad_files(name):

@@ -28,35 +28,38 @@ def lay_run(runs, bench, corner, source, name):
 
 # COLUMN READER
 
-def test_headerless_file_gives_its_columns():
-    level, out = plots.read_columns(case("plots_transfer_ok.txt"), 2)
+TRANSFER_NAMES = ("v-sweep", "v(out)")
+
+
+def test_transfer_file_gives_its_columns():
+    level, out = plots.read_columns(case("plots_transfer_ok.txt"), TRANSFER_NAMES)
     assert np.array_equal(level, np.arange(11.0))
     assert out == pytest.approx(1.29 - 0.047 * np.arange(11.0))
 
 
-def test_named_file_gives_its_columns():
-    time, out, light = plots.read_columns(case("wrdata_ok.txt"), 3, names=STEP_NAMES, min_rows=2)
+def test_step_file_gives_its_columns():
+    time, out, light = plots.read_columns(case("wrdata_ok.txt"), STEP_NAMES, min_rows=2)
     assert time == pytest.approx([0, 1e-9, 2e-9])
     assert out == pytest.approx([1.0, 0.95, 0.9])
     assert light == pytest.approx([0, 1, 1])
 
 
-@pytest.mark.parametrize("name, columns, names, message", [
-    ("no_such_file.txt", 2, None, "no such file"),
-    ("plots_empty.txt", 2, None, "0 data rows"),
-    ("plots_transfer_header_only.txt", 2, None, "1 data rows"),
-    ("plots_transfer_garbled.txt", 2, None, "not a number"),
-    ("plots_empty.txt", 3, STEP_NAMES, "empty"),
-    ("wrdata_header_only.txt", 3, STEP_NAMES, "0 data rows"),
-    ("wrdata_garbled.txt", 3, STEP_NAMES, "not a number"),
-    ("wrdata_short_row.txt", 3, STEP_NAMES, "2 fields"),
-    ("wrdata_nan.txt", 3, STEP_NAMES, "nan"),
-    ("plots_transfer_ok.txt", 3, STEP_NAMES, "header is"),
-    ("wrdata_ok.txt", 2, None, "3 fields"),
+@pytest.mark.parametrize("name, names, message", [
+    ("no_such_file.txt", TRANSFER_NAMES, "no such file"),
+    ("plots_empty.txt", TRANSFER_NAMES, "fewer than 2 rows"),
+    ("plots_transfer_header_only.txt", TRANSFER_NAMES, "fewer than 2 rows"),
+    ("plots_transfer_garbled.txt", TRANSFER_NAMES, "not a number"),
+    ("plots_transfer_headerless.txt", TRANSFER_NAMES, "header is"),
+    ("wrdata_header_only.txt", STEP_NAMES, "fewer than 2 rows"),
+    ("wrdata_garbled.txt", STEP_NAMES, "not a number"),
+    ("wrdata_short_row.txt", STEP_NAMES, "2 fields"),
+    ("wrdata_nan.txt", STEP_NAMES, "nan"),
+    ("plots_transfer_ok.txt", STEP_NAMES, "header is"),
+    ("wrdata_ok.txt", TRANSFER_NAMES, "header is"),
 ])
-def test_bad_file_fails_naming_it(name, columns, names, message):
+def test_bad_file_fails_naming_it(name, names, message):
     with pytest.raises(plots.PlotError, match=message) as raised:
-        plots.read_columns(case(name), columns, names=names, min_rows=2)
+        plots.read_columns(case(name), names, min_rows=2)
     assert name in str(raised.value)
 
 
