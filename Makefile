@@ -4,6 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
 BLOCKS := tia_block bias_block
+DRAWN := ccii_core
 
 .PHONY: table blocks test unit rules signoff crossings eyes layout plot plots prbs-source clean
 
@@ -47,9 +48,11 @@ test: unit rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the project's own LU.b and wide-metal spacing check on the drawn core
+# the project's own LU.b and wide-metal spacing check on every drawn block
 rules: layout
-	$(PYTHON) layout/check_rules.py build/gds/ccii_core.gds
+	@for cell in $(DRAWN); do \
+	  $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; \
+	done
 
 signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -66,12 +69,14 @@ prbs-source:
 clean:
 	rm -rf build spec
 
-# drawn conveyor core, build/gds/ccii_core.gds
+# drawn blocks, build/gds/CELL.gds
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ccii_core.py
+	@for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 
 plot: layout
-	$(PYTHON) layout/plot_layout.py
+	@for cell in $(DRAWN); do $(PYTHON) layout/plot_layout.py $$cell || exit 1; done
 
 # model bench at every corner, then the PRBS15 eyes at tt and at the worst
 # corners by the model's own figures. The model bench runs two ngspice decks

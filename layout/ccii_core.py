@@ -1,52 +1,17 @@
 import os
+import sys
 from collections import defaultdict
 
-import klayout.db as db
-
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-THICKOX = (44, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
-VIAS = [VIA1, VIA2, VIA3, VIA4]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RAIL, THICKOX, \
+    Sheet, microns, read_schematic  # noqa: E402
 
 # DEVICE SIZES
 # Finger sizes are read from the schematic, so a resized device needs only a
 # rerun. A changed finger count stops the script, because the patterns below
 # are drawn for these counts.
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 FINGERS = {"xm1": 4, "xm2": 4, "xm3": 2, "xm4": 2, "xm5": 2, "xm_range": 8, "xm_start": 1,
            "xm6": 4, "xm7": 4, "xm6c": 4, "xm7c": 4, "xm5v": 1, "xmvc": 1, "xmvb": 1}
-
-
-def read_schematic():
-    devices = {}
-    for name in ("ccii.sp", "ccii_core.sp"):
-        with open(os.path.join(ROOT, "cells", name)) as deck:
-            for line in deck:
-                fields = line.split()
-                if fields and fields[0].lower().startswith("x"):
-                    devices[fields[0].lower()] = {key: value for key, value in
-                                                  (field.split("=", 1) for field in fields if "=" in field)}
-    return devices
-
-
-def microns(value):
-    return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
 
 
 def finger(name):
@@ -57,7 +22,7 @@ def finger(name):
     return round(microns(params["w"]) / count, 3), microns(params["l"])
 
 
-SCHEMATIC = read_schematic()
+SCHEMATIC = read_schematic("ccii.sp", "ccii_core.sp")
 MIRROR = finger("xm3")
 PAIR = finger("xm1")
 FLIP = finger("xm6")
@@ -79,84 +44,17 @@ if any(SCHEMATIC[name]["w"] != SCHEMATIC[name]["l"] for name in ("xc_match", "xc
         any((segment["w"], segment["l"]) != ("2u", SCHEMATIC["xrs_a"]["l"]) for segment in segments) or SCHEMATIC["xr4"]["w"] != "2u":
     raise SystemExit("ccii_core: the layout draws square capacitors, 2 um resistors and five equal RS segments")
 
-WIRE = 0.3  # not wide: Metal1 is wide above 0.3 um, Metal2..5 above 0.39 um
-PAD = 0.38  # Metal2..5, 0.144 um2 minimum area
-RAIL = 0.6
 GAP = 0.72  # between fingers
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("ccii_core")
-pcells = {}
+sheet = Sheet("ccii_core")
+box, hline, vline, via, stack, label, place, tie_rail = (sheet.box, sheet.hline, sheet.vline, sheet.via, sheet.stack,
+                                                         sheet.label, sheet.place, sheet.tie_rail)
 bus = defaultdict(list)  # net: y of every branch that reaches its Metal3 column
 
 
-# DRAWING
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hline(layer, x1, x2, y, width=WIRE):
-    box(layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
-
-
-def vline(layer, x, y1, y2, width=WIRE):
-    box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-
-def via(level, x, y):
-    box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if level == 0:
-        box(METAL1, x - 0.13, y - 0.15, x + 0.13, y + 0.15)
-    else:
-        box(METALS[level], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-    box(METALS[level + 1], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high):
-        via(level, x, y)
-
-
-def label(net, layer, x, y):
-    box((layer[0], 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(net, db.DTrans(x, y)))
-
-
-def place(name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"ccii_core: no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
-        pcells[key] = cell
-    cell = pcells[key]
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return lambda layer: cell.dbbox_per_layer(layout.layer(*layer)).moved(x, y)
-
-
-def tie_rail(x1, x2, y, well=False):
-    box(ACTIV, x1, y, x2, y + RAIL)
-    box(METAL1, x1, y, x2, y + RAIL)
-    if not well:
-        box(PSD, x1 - 0.18, y - 0.18, x2 + 0.18, y + RAIL + 0.18)
-    x = x1 + 0.2
-    while x + 0.16 < x2 - 0.2:
-        box(CONT, x, y + 0.22, x + 0.16, y + 0.38)
-        x += 0.5
-
-
 def cap(x, y, net_side, length):
-    """cmim with its top plate taken out through TopVia1 to a Metal5 island left of the plate, then in Metal4 to the bus."""
-    place("cmim", x, y, w=f"{length}u", l=f"{length}u")
-    middle = y + length / 2
-    box(TOPMETAL1, x - 3.4, middle - 1.0, x + 1.5, middle + 1.0)
-    box(METAL5, x - 3.4, middle - 1.0, x - 1.4, middle + 1.0)
-    box(TOPVIA1, x - 2.21, middle - 0.21, x - 1.79, middle + 0.21)
-    via(3, x - 3.0, middle)
-    to_bus(net_side, x - 3.0, middle, low=3)
+    """cmim whose top plate reaches the bus in Metal4."""
+    to_bus(net_side, *sheet.mim(x, y, length, length), low=3)
 
 
 # MOS ROWS
@@ -190,10 +88,7 @@ def mos_row(kind, size, x, y, fingers, gap=GAP, tracks=(), gate_tracks=None, exi
                 box(METAL1, strip - 0.08, rail_y, strip + 0.08, activ.bottom)
 
         # gate contact
-        center = poly.center().x
-        box(GATPOLY, poly.left, activ.top, poly.right, activ.top + 0.53)
-        box(CONT, center - 0.08, activ.top + 0.30, center + 0.08, activ.top + 0.46)
-        box(METAL1, center - 0.14, activ.top + 0.21, center + 0.14, activ.top + 0.55)
+        center = sheet.gate_contact(activ, poly)
         if gate in (left, right):
             strip = strips["right" if gate == right else "left"]
             box(METAL1, min(strip - 0.08, center - 0.14), activ.top - 0.3, max(strip + 0.08, center + 0.14), activ.top + 0.55)
@@ -458,6 +353,4 @@ for net in ["PD", "VREF", "IN", "G_DRIVE_MAIN", "G_SENSE_MAIN"]:
 for net in ["VC", "G_DRIVE_REPLICA", "G_SENSE_REPLICA"]:
     label(net, METAL3, COLUMNS["right"][net], max(bus[net]))
 
-folder = os.path.join(ROOT, "build", "gds")
-os.makedirs(folder, exist_ok=True)
-layout.write(os.path.join(folder, "ccii_core.gds"))
+sheet.write()
