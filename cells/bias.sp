@@ -47,16 +47,18 @@ xrz8 zero7 zero8 VSS rppd w=0.5u l=23.2u b=0
 xrz9 zero8 VSS VSS rppd w=0.5u l=23.2u b=0
 
 * VREF DECOUPLING
-* Most of the decoupling is damped by 133 Ohm. Its zero cancels the drive
+* Most of the decoupling is damped by 100 Ohm. Its zero cancels the drive
 * node's pole, so the phase margin holds from 40 to 250 uA. Every plate
 * stays below the kit's largest MIM device (MIM.g, 5625 um2).
 xcv VREF VSS cap_cmim w=58u l=58u                   ; 5 pF direct, below 35 Ohm at 1 GHz
-xcd1 VREF damp cap_cmim w=58u l=58u                 ; 30 pF in six plates, five lose at least 1.5 deg
+xcd1 VREF damp cap_cmim w=58u l=58u                 ; 40 pF in eight plates, 30 pF adds 0.1% to the overshoot
 xcd2 VREF damp cap_cmim w=58u l=58u
 xcd3 VREF damp cap_cmim w=58u l=58u
 xcd4 VREF damp cap_cmim w=58u l=58u
 xcd5 VREF damp cap_cmim w=58u l=58u
 xcd6 VREF damp cap_cmim w=58u l=58u
-xrv damp VSS VSS rppd w=10u l=4.8u b=0              ; 133 Ohm
+xcd7 VREF damp cap_cmim w=58u l=58u
+xcd8 VREF damp cap_cmim w=58u l=58u
+xrv damp VSS VSS rppd w=10u l=3.6u b=0              ; 100 Ohm
 
 .ends bias
