@@ -57,8 +57,8 @@ R_REF = series("xrref", 10)
 R_ZERO = series("xrz", 9)
 R_DAMP = (microns(SCHEMATIC["xrv"]["w"]), microns(SCHEMATIC["xrv"]["l"]))
 DAMPED = [name for name in SCHEMATIC if name.startswith("xcd")]
-if len(DAMPED) != 6:
-    raise SystemExit(f"bias: the layout draws six damped plates, the schematic has {len(DAMPED)}")
+if len(DAMPED) != 8:
+    raise SystemExit(f"bias: the layout draws eight damped plates, the schematic has {len(DAMPED)}")
 PLATE = square("xcv")
 if any(square(name) != PLATE for name in DAMPED):
     raise SystemExit("bias: the damped plates and xcv no longer share one size")
@@ -137,7 +137,7 @@ def track(net, xs, y):
 
 
 def to_column(net, x, y):
-    """Metal4 from a via stack at (x, y) to the net's column."""
+    """Metal4 from a Via4 at (x, y) to the net's column."""
     via(3, x, y)
     hline(METAL4, x, COLUMNS[net], y)
     via(2, COLUMNS[net], y)
@@ -145,20 +145,19 @@ def to_column(net, x, y):
 
 
 # FLOORPLAN
-# The MOS rows sit under the bottom row of plates, right-aligned to the Metal3
-# columns of every net, so that the follower's drive node stays within about
-# 50 um. The resistors take the rows above them. The MIM plates cover the
-# whole block: xcv, xcz, xcb and xcls in the bottom row and the six damped
-# plates in two rows above. Only Metal1 to Metal4 run under the plates.
+# The MOS rows fill the lower left, right-aligned to the Metal3 columns of
+# every net, so that the follower's drive node stays short. R_REF and xrv
+# take the row above them. xcls, xcz and xcb lie in a strip along the bottom
+# and xcv with the eight damped plates in a grid above it. Only Metal1 to
+# Metal4 run under the plates.
 
 LEFT = 1.0
 ROW_WIDTH = max(row_width(23, NREF_UNIT[1]), row_width(25, VB_UNIT[1]), row_width(8, IREF_UNIT[1]),
-                row_width(10, FOLLOWER[1]) + 1.0 + row_width(4, SINK[1]),
-                12 * 3.0 + 2.0 + 9 * (R_ZERO[0] + 1.0) + 1.0 + R_DAMP[0])
+                row_width(10, FOLLOWER[1]) + 1.0 + row_width(4, SINK[1]), 12 * (R_REF[0] + 1.0) + 1.0 + R_DAMP[0])
 RIGHT = LEFT + ROW_WIDTH
-NETS = ["VSS", "ls", "ref", "VREF", "damp", "nref", "IREF", "VB", "VREF_SENSE", "VREF_DRIVE", "zero", "VDD"]
+NETS = ["VSS", "VDD", "nref", "IREF", "VB", "ls", "ref", "VREF", "damp", "VREF_SENSE", "VREF_DRIVE"]
 COLUMNS = {net: RIGHT + 3.0 + index for index, net in enumerate(NETS)}
-EDGE = COLUMNS["VDD"] + 1.5  # right end of the rails and the N-well band
+EDGE = max(COLUMNS.values()) + 1.5  # right end of the rails and the N-well band
 
 # rows from the bottom up, with RAILS the bottom edges of the substrate tie rails
 RAILS = [0.0]
@@ -174,7 +173,7 @@ iref_y = ntaps[1] + RAIL + 1.2
 iref_top = iref_y + IREF_UNIT[0]
 RAILS.append(iref_top + 2.2)
 resistor_y = RAILS[-1] + RAIL + 1.8
-resistor_top = resistor_y + max(R_REF[1], R_ZERO[1], R_DAMP[1]) + 0.43
+resistor_top = resistor_y + max(R_REF[1], R_DAMP[1]) + 0.43
 RAILS.append(resistor_top + 2.2)
 
 
@@ -245,40 +244,40 @@ mos_row("pmosHV", IREF_UNIT, RIGHT - row_width(8, IREF_UNIT[1]), iref_y,
 # RESISTORS
 # R_REF is ten segments in one run between two dummies. Neighbouring bars
 # join in Metal1, so the string folds from the top of segment 1 to the top of
-# segment 10, which drops to VSS. xrz folds the same way from zero at its
-# first top bar to VSS at its last bottom bar.
+# segment 10, which drops to VSS. xrz folds the same way under xcz, from
+# zero at its first top bar to VSS at its last bottom bar.
 
-def resistor_string(x, size, order, pitch_x, top_net, top_y):
-    """Segments at x in the given order; returns the string's free ends as (x, y, end)."""
+def resistor_string(x, y, size, order, pitch_x, rails):
+    """Segments from (x, y) in the given order, dummies and the free end of the string tied to the rails at
+    y = rails (bottom, top); returns the top bar of the string's first segment."""
     width, length = size
     middle = []
     for position in range(len(order)):
-        place("rppd", x + pitch_x * position, resistor_y, w=f"{width}u", l=f"{length}u", b="0")
+        place("rppd", x + pitch_x * position, y, w=f"{width}u", l=f"{length}u", b="0")
         middle.append(x + pitch_x * position + width / 2)
-    bars = {"bottom": resistor_y - 0.28, "top": resistor_y + length + 0.28}
+    bars = {"bottom": y - 0.28, "top": y + length + 0.28}
     string = [position for position, name in enumerate(order) if name != "dummy"]
     for index, (first, second) in enumerate(zip(string, string[1:])):
-        y = bars["bottom" if index % 2 == 0 else "top"]
-        hline(METAL1, middle[first], middle[second], y)
+        hline(METAL1, middle[first], middle[second], bars["bottom" if index % 2 == 0 else "top"])
     for position, name in enumerate(order):
         if name == "dummy":
-            vline(METAL1, middle[position], bars["bottom"], RAILS[3] + RAIL / 2)
-            vline(METAL1, middle[position], bars["top"], RAILS[4] + RAIL / 2)
-    vline(METAL1, middle[string[0]], bars["top"], top_y)
-    via(0, middle[string[0]], top_y)
-    track(top_net, [middle[string[0]]], top_y)
+            vline(METAL1, middle[position], bars["bottom"], rails[0])
+            vline(METAL1, middle[position], bars["top"], rails[1])
     end = "top" if len(string) % 2 == 0 else "bottom"
-    vline(METAL1, middle[string[-1]], bars[end], RAILS[4 if end == "top" else 3] + RAIL / 2)
-    return middle[-1] + width / 2
+    vline(METAL1, middle[string[-1]], bars[end], rails[end == "top"])
+    return middle[string[0]], bars["top"]
 
 
+rails = (RAILS[3] + RAIL / 2, RAILS[4] + RAIL / 2)
 order = ["dummy", *["segment"] * 10, "dummy"]
-right = resistor_string(LEFT, R_REF, order, R_REF[0] + 1.0, "ref", resistor_y + R_REF[1] + 1.3)
-right = resistor_string(right + 2.0, R_ZERO, ["segment"] * 9, R_ZERO[0] + 1.0, "zero", resistor_y + R_ZERO[1] + 1.3)
+x, y = resistor_string(LEFT, resistor_y, R_REF, order, R_REF[0] + 1.0, rails)
+vline(METAL1, x, y, y + 1.0)
+via(0, x, y + 1.0)
+track("ref", [x], y + 1.0)
 
-x = right + 2.0
+x = LEFT + 12 * (R_REF[0] + 1.0) + 1.0
 place("rppd", x, resistor_y, w=f"{R_DAMP[0]}u", l=f"{R_DAMP[1]}u", b="0")
-vline(METAL1, x + R_DAMP[0] / 2, resistor_y - 0.28, RAILS[3] + RAIL / 2)
+vline(METAL1, x + R_DAMP[0] / 2, resistor_y - 0.28, rails[0])
 vline(METAL1, x + R_DAMP[0] / 2, resistor_y + R_DAMP[1] + 0.28, resistor_y + R_DAMP[1] + 1.3)
 via(0, x + R_DAMP[0] / 2, resistor_y + R_DAMP[1] + 1.3)
 track("damp", [x + R_DAMP[0] / 2], resistor_y + R_DAMP[1] + 1.3)
@@ -286,10 +285,13 @@ track("damp", [x + R_DAMP[0] / 2], resistor_y + R_DAMP[1] + 1.3)
 
 # MIM PLATES
 # Each top plate leaves through TopVia1 to a Metal5 island off the MIM and
-# drops to Metal4; each bottom plate through a Metal5 tab off its rim. The
-# damped plates share one Metal5 bottom plate and one TopMetal1 sheet, because
-# the kit's cmim leaves its top plate 0.02 um inside the MIM at this size and
-# two plates 0.6 um apart would break TM1.b. A strap joins xcv to the sheet.
+# drops to Metal4, and each bottom plate through a Metal5 tab off its rim.
+# xcz, xcls and xcb take a strip along the bottom. xcz sits beside the
+# columns over xrz, so that the node zero, which the loop sees on the drive
+# node above 0.7 MHz, has only its own resistor under its plate. xcv and the
+# eight damped plates form a grid above. They all carry VREF on one TopMetal1
+# sheet, because the kit's cmim leaves its top plate only 0.02 um inside a
+# 58 um MIM and neighbouring top plates would break TM1.b.
 
 def plate(x, y, side):
     """cmim at (x, y); returns its TopMetal1 box."""
@@ -328,41 +330,56 @@ def tab(x, y, side, edge, along):
     return x + along, base + sign * 1.0
 
 
+def riser(net, x, y, level):
+    """Metal4 up from a via at (x, y) to level, then across to the net's column, to keep a run out from under
+    xcz."""
+    via(3, x, y)
+    vline(METAL4, x, y, level)
+    hline(METAL4, x, COLUMNS[net], level)
+    via(2, COLUMNS[net], level)
+    bus[net].append(level)
+
+
 BOTTOM = 0.6
-x_plates = [LEFT, LEFT + PLATE + 0.6, LEFT + 2 * (PLATE + 0.6)]
-block_right = x_plates[-1] + PLATE
-if block_right < EDGE:
-    raise SystemExit("bias: the devices and columns are wider than the plates")
+SPACE = 1.8  # between MIMs whose bottom plates differ
+grid_x = [LEFT + index * (PLATE + SPACE) for index in range(3)]
+block_right = grid_x[-1] + PLATE
 
-# bottom row
-plate(LEFT, BOTTOM, PLATE)
-x_zero = LEFT + PLATE + 8.0
+# bottom strip
+x_zero = EDGE + 5.0
 plate(x_zero, BOTTOM, ZERO_CAP)
-x_small = block_right - VB_CAP
-plate(x_small, BOTTOM, VB_CAP)
-y_filter = BOTTOM + VB_CAP + 1.8
-plate(block_right - FILTER_CAP, y_filter, FILTER_CAP)
-row_top = max(BOTTOM + PLATE, y_filter + FILTER_CAP)
-if x_zero + ZERO_CAP + 12.0 > x_small:
-    raise SystemExit("bias: no room between xcz and xcb for their exits")
+plate(LEFT, BOTTOM, FILTER_CAP)
+x_vb = block_right - VB_CAP
+plate(x_vb, BOTTOM, VB_CAP)
+strip_top = BOTTOM + max(ZERO_CAP, FILTER_CAP, VB_CAP)
+if x_zero + ZERO_CAP + 6.0 > x_vb or LEFT + FILTER_CAP + 6.0 > RIGHT - row_width(10, FOLLOWER[1]) - 1.0 - \
+        row_width(4, SINK[1]):
+    raise SystemExit("bias: the bottom strip no longer fits beside the follower and the columns")
 
-# damped plates
-y_damped = [row_top + 6.0, row_top + 6.0 + PLATE + 0.6]
-top_plate = [plate(x, y, PLATE) for y in y_damped for x in x_plates]
-box(METAL5, LEFT - 0.6, y_damped[0] - 0.6, block_right + 0.6, y_damped[1] + PLATE + 0.6)
+# xrz under xcz, its first top bar under the zero tab
+zero_x, zero_y = tab(x_zero, BOTTOM, ZERO_CAP, "left", ZERO_CAP - 8.0)
+x = zero_x - R_ZERO[0] / 2
+rz_y = zero_y - 0.28 - R_ZERO[1]
+resistor_string(x, rz_y, R_ZERO, ["segment"] * 9, R_ZERO[0] + 1.0, (RAILS[0] + RAIL / 2, None))
+stack(zero_x, zero_y, 0, 4)
+tie_rail(EDGE, x + 9 * (R_ZERO[0] + 1.0) + 0.5, RAILS[0])
+
+# grid of xcv and the damped plates
+grid_y = [strip_top + 6.0 + index * (PLATE + SPACE) for index in range(3)]
+top_plate = [plate(x, y, PLATE) for y in grid_y for x in grid_x]
+box(METAL5, grid_x[0] - 0.6, grid_y[1] - 0.6, block_right + 0.6, grid_y[2] + PLATE + 0.6)
+box(METAL5, grid_x[1] - 0.6, grid_y[0] - 0.6, block_right + 0.6, grid_y[1])
 box(TOPMETAL1, top_plate[0].left, top_plate[0].bottom, top_plate[-1].right, top_plate[-1].top)
-box(TOPMETAL1, LEFT + PLATE / 2 - 2.0, BOTTOM + PLATE - 1.0, LEFT + PLATE / 2 + 2.0, y_damped[0] + 1.0)
 
-# exits, each at a height of its own
-to_column("VREF", *island(LEFT, BOTTOM, PLATE, "right", PLATE - 6.0))
-to_column("VSS", *tab(LEFT, BOTTOM, PLATE, "right", PLATE - 12.0))
-to_column("VREF_DRIVE", *island(x_zero, BOTTOM, ZERO_CAP, "left", ntaps[0] - BOTTOM))
-to_column("zero", *tab(x_zero, BOTTOM, ZERO_CAP, "right", ZERO_CAP - 15.0))
-to_column("damp", *tab(COLUMNS["damp"] - 3.0, y_damped[0], PLATE, "bottom", 0.0))
-to_column("VB", *island(x_small, BOTTOM, VB_CAP, "left", VB_CAP - 18.0))
-to_column("VDD", *tab(x_small, BOTTOM, VB_CAP, "left", VB_CAP - 24.0))
-to_column("ls", *island(block_right - FILTER_CAP, y_filter, FILTER_CAP, "left", FILTER_CAP / 2 + 3.0))
-to_column("VSS", *tab(block_right - FILTER_CAP, y_filter, FILTER_CAP, "left", FILTER_CAP / 2 - 3.0))
+# exits
+to_column("VREF_DRIVE", *island(x_zero, BOTTOM, ZERO_CAP, "left", ntaps[0] - 10.0 - BOTTOM))
+to_column("ls", *island(LEFT, BOTTOM, FILTER_CAP, "right", FILTER_CAP - 4.0))
+to_column("VSS", *tab(LEFT, BOTTOM, FILTER_CAP, "right", 6.0))
+riser("VB", *island(x_vb, BOTTOM, VB_CAP, "left", VB_CAP / 2 + 4.0), strip_top + 1.3)
+riser("VDD", *tab(x_vb, BOTTOM, VB_CAP, "left", VB_CAP / 2 - 4.0), strip_top + 2.1)
+to_column("VREF", *island(grid_x[0], grid_y[0], PLATE, "bottom", PLATE - 8.0))
+to_column("VSS", *tab(grid_x[0], grid_y[0], PLATE, "bottom", PLATE / 2))
+to_column("damp", *tab(grid_x[1], grid_y[0], PLATE, "bottom", COLUMNS["damp"] + 2.0 - grid_x[1]))
 
 
 # METAL3 COLUMNS AND PORTS
