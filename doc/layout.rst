@@ -71,8 +71,8 @@ M3, M4, M5, main and replica      one row of twelve 10 um x 1 um fingers, M3 M3'
                                   M5 M5' mirrored about the centre                        end, at VDD
 M1 and M2 of each conveyor        cross-coupled quad of 5 um x 0.5 um fingers, ABBA over  one at each row
                                   BAAB (A is M1)                                          end, at VSS
-M6 and M7, four units each       one row of 9 um x 3 um fingers, ABBAABBA                one at each end
-M6c and M7c, four units each     one row of 16 um x 0.5 um fingers, ABBAABBA, above M6   one at each end
+M6 and M7, four units each        one row of 9 um x 3 um fingers, ABBAABBA                one at each end
+M6c and M7c, four units each      one row of 16 um x 0.5 um fingers, ABBAABBA, above M6   one at each end
                                   and M7
 RS of both conveyors              one row, main and replica segments alternate but at     one segment at
                                   the centre, RS_B of each conveyor symmetric about it    each end, at VSS
@@ -194,3 +194,220 @@ The schematic of the core no longer carries estimated wire loads. The
 chain benches run the extracted core, so every row of the receiver sees
 these loads, gate-area term included. The table comes from
 ``signoff extract signoff/core.toml ccii_core`` on the layout as built.
+
+Bias generator layout
+=====================
+
+The bias generator (``bias``: the IREF mirrors, VB, R_REF, the VREF
+follower and its capacitors) is drawn by ``layout/bias.py`` in the same way
+as the core, from the kit's PCells and the helpers of ``layout/draw.py``.
+``make layout`` writes ``build/gds/bias.gds`` with the top cell ``bias``.
+The script reads the finger, segment and plate sizes from ``cells/bias.sp``
+and stops with a message when a finger count, a segment count or the number
+of damped plates changes, when two devices that share a unit no longer do,
+or when a plate is no longer square or exceeds the kit's largest MIM device
+(MIM.g, 5,625 um2). Its MOS rows, resistor strings and plate exits are
+written in the script itself, because ``layout/draw.py`` has no row helper.
+
+The block measures 179.4 um by 222.0 um (39,819 um2, the area that
+``signoff run signoff/bias.toml`` reports). Of that, 33,345 um2 is MIM.
+The schematic before the layout carried 40,712 um2 of MIM, five of its
+plates 82 um square and above MIM.g.
+
+.. figure:: bias_layout.png
+   :width: 100%
+
+   The bias generator, drawn from ``build/gds/bias.gds`` by
+   ``layout/plot_layout.py`` (generated, do not edit), with the same layers
+   as the core's picture.
+
+Floorplan
+---------
+
+The MOS rows fill the lower left of the block. They are right-aligned to a
+strip of Metal3 columns, one for each net, so that the follower's drive node
+stays short. From the bottom up:
+
+- the NMOS mirror, xni among the twenty units of xni_twenty
+- the follower, xml among the fingers of xmf, then xms beside the columns
+- an N-well band with the VB units (xmb and xmp) and the IREF mirror
+  (xmi, xmi_copy and xmr), each row on its own N-well tie rail
+- R_REF between its dummies, and xrv
+
+The plates cover the block. xcls, xcz and xcb lie in a strip along the
+bottom. xcv and the eight damped plates form a 3 by 3 grid above it, over
+R_REF and the upper rows. xcz sits beside the columns over its own resistor
+xrz, and no other net runs under it, because above 0.7 MHz the node zero is
+joined to the drive node and its capacitance costs the follower's margin
+(see "VREF follower margin after extraction"). Only Metal1 to Metal4 run
+under the plates, and Metal4 only to bring a plate's exit to its column.
+
+Each top plate leaves through TopVia1 to a Metal5 island beside the MIM and
+drops to Metal4, and each bottom plate through a Metal5 tab off its rim.
+xcv and the damped plates all carry VREF on one TopMetal1 sheet, since the
+kit's cmim draws its top plate only 0.02 um inside a 58 um MIM and separate
+top plates would break TM1.b. The damped plates share one Metal5 bottom
+plate, and xcv's own bottom plate (VSS) keeps 0.6 um from it.
+
+Matching
+--------
+
+Every array has one dummy at each end, shorted to its rail, and every
+device has as many fingers with its source on the left as on the right.
+
+================================  ======================================================  ==================
+Devices                           Arrangement                                             Dummies
+================================  ======================================================  ==================
+xmi, xmi_copy, xmr                one row of six 4 um x 2 um fingers, xmi_copy xmi xmr    one at each end,
+                                  mirrored about the centre                               at VDD
+xni and xni_twenty                one row of 21 fingers of 4 um x 2 um, xni at the        one at each end,
+                                  centre                                                  at VSS
+xmb and xmp                       one row of 23 units of 2 um x 0.5 um (M8's unit),       one at each end,
+                                  twenty of xmb, then the three of xmp                    at VDD
+xml and xmf                       one row of eight 10 um x 1 um fingers, xmf xmf xmf xml  one at each end,
+                                  xml xmf xmf xmf                                         at VSS
+R_REF                             ten 2 um x 45.5 um segments in one row, folded end to   one segment at
+                                  end in Metal1                                           each end, at VSS
+================================  ======================================================  ==================
+
+xmp's units sit at the end of the VB row next to the columns. Its current
+only sets the follower's bias, and interleaving it with xmb would stretch
+the drive node across the row. R_REF's segments have the width of the
+conveyors' RS segments, so I_S = VREF/RS does not move with the rppd width.
+LVS drops the shorted dummies, so the schematic carries none.
+
+MIM plates
+----------
+
+Each capacitor is held at what its need below asks, measured with the
+bias_block bench and the chain's benches on the extracted bias (see the
+failure notes "Damped VREF decoupling cut too far" and "VREF follower
+margin after extraction").
+
+==========  ===============  ==========  =======  ==========================================================
+Capacitor   Nets             Plates      Value    Need
+==========  ===============  ==========  =======  ==========================================================
+xcv         VREF, VSS        1 x 58 um   5.0 pF   VREF below 35 Ohm at 1 GHz, where the conveyors' Y sees it
+xcd1..xcd8  VREF, damp       8 x 58 um   40.4 pF  with 100 Ohm, the follower's margin and VREF's impedance
+                                                  peak; 30 pF raised the 10 kOhm overshoot at ss_hot_bcs by
+                                                  0.1 point
+xcz         VREF_DRIVE,      1 x 37 um   2.0 pF   with xrz, the drive node's zero at 0.7 MHz; half of it
+            zero                                  costs 1 deg of margin, 4 pF loses 2 deg to its own plate
+xcls        ls, VSS          1 x 26 um   1.0 pF   R_REF and its mirror filtered near 2.5 MHz, 3 nA of VREF
+                                                  noise at the input; 2.5 pF costs 5 deg of margin
+xcb         VB, VDD          1 x 32 um   1.5 pF   with the 200 uA diode, M8's kick on VB gone from the step
+                                                  tail 30 ns after an edge
+==========  ===============  ==========  =======  ==========================================================
+
+Against the schematic before the layout, xcls fell from 10 pF to 1 pF and
+xcz from 4 pF to 2 pF, and the damped 40 pF is split into eight plates in
+place of four. Every plate is below MIM.g.
+
+Ties and wide lines
+-------------------
+
+A substrate tie rail runs under every NMOS row and on both sides of the
+resistor row, and the two N-well tie rails are the VDD port. The rails join
+the VSS and VDD columns. The tallest NMOS row (the follower, 10 um) has a
+rail on each side, so every N+ area lies well within the 20 um of LU.b.
+Signal wires are 0.3 um wide, below the wide-line widths. The project's own
+check reports no violation:
+
+::
+
+   python3 layout/check_rules.py build/gds/bias.gds
+
+Ports
+-----
+
+Every port is a label on metal in the top cell. VREF_DRIVE and VREF_SENSE
+stay separate, and the receiver joins them.
+
+=================  =========  ===============================================
+Port               Layer      Place
+=================  =========  ===============================================
+IREF               Metal3     its column, top end
+VB                 Metal3     its column, top end
+VREF               Metal3     its column, top end
+VREF_DRIVE         Metal3     its column, top end
+VREF_SENSE         Metal3     its column, top end
+VDD                Metal1     lower N-well tie rail
+VSS                Metal1     bottom substrate tie rail
+=================  =========  ===============================================
+
+Verification
+------------
+
+``signoff run signoff/bias.toml -j 2`` ends in SIGNOFF PASS: DRC (the kit's
+deck), LVS, the extraction (738 fF of wiring) and the bias's own row,
+bias_vref_spread. The planted fault, which draws R_REF's right dummy as an
+eleventh segment, is refused by LVS (R_REF 500.5 um long against 455 um).
+The row holds the standard deviation of VREF over 30 fixed-seed samples to
+10 mV at each of the five corners. A VREF error moves G of both conveyors
+by as much, and M4's margin with it, and 3 sigma of 30 mV is under a tenth
+of the smallest M4 margin that the zero bench prints (325 mV at ss_hot).
+
+==========  ============  ==========  ================
+Corner      VREF, mean    VREF sigma  M8 copy, mean
+==========  ============  ==========  ================
+tt          599.7 mV      4.81 mV     1102 uA
+ss_hot      669.0 mV      4.46 mV     1054 uA
+ss_hot_bcs  548.8 mV      3.81 mV     1054 uA
+ss_cold     648.4 mV      5.66 mV     1053 uA
+ff_cold     536.2 mV      5.02 mV     1138 uA
+==========  ============  ==========  ================
+
+In ``signoff/receiver.toml`` the bias is listed with its layout, so every
+chain bench runs the extracted netlist. The figures below come from
+``signoff sim signoff/receiver.toml BENCH --corner CORNER --samples 0``,
+with the core and the bias extracted and the TIA as a schematic, against
+the same benches with the schematic bias before the layout.
+
+==========================  ==========  ===================  ===================
+Figure                      Corner      Schematic bias       Extracted bias
+==========================  ==========  ===================  ===================
+VREF follower margin        tt          69.6 deg             77.1 deg
+VREF follower margin        ss_hot      71.9 deg             78.2 deg
+VREF follower margin        ss_hot_bcs  67.1 deg             73.5 deg
+Conveyor loop gain          ss_hot_bcs  0.3127               0.3122
+Noise, 50 kOhm              ss_hot_bcs  29.72 nA             29.60 nA
+Start-up                    ss_hot      15.6 us              10.6 us
+Overshoot, 50 / 10 kOhm     tt          4.66 / 7.77 %        4.72 / 7.79 %
+Overshoot, 50 / 10 kOhm     ss_hot_bcs  8.62 / 9.28 %        8.68 / 9.31 %
+Bandwidth, 50 / 10 kOhm     tt          89.0 / 210.2 MHz     89.0 / 210.2 MHz
+Zero-light difference       tt          -1.07 mV             -1.03 mV
+Supply power                tt          6.475 mW             6.476 mW
+==========================  ==========  ===================  ===================
+
+The overshoot rises by up to 0.06 point, from the drive node's wiring:
+with the extracted capacitors of VREF_DRIVE, VREF_SENSE and zero removed
+the extracted bias reads 8.58 / 9.27 % at ss_hot_bcs, and the new capacitor
+sizes as a schematic with the old wire-load estimates read 8.61 / 9.28 %.
+The mismatch runs of the receiver (zero, transfer, loop) and its other
+corners were not run with the extracted bias here.
+
+Node capacitance
+^^^^^^^^^^^^^^^^
+
+The figures come from ``build/extracted/bias.spice``, written by
+``signoff extract signoff/bias.toml bias``, and were read with the same
+awk line as the core's, to VSS and in all. The schematic carried the
+estimates as cparasitic loads to VSS and no longer does.
+
+=================  ======================  ==================  ==================
+Net                Schematic estimate      Extracted, to VSS   Extracted, total
+=================  ======================  ==================  ==================
+VB                 20 fF                   18.2 fF             54.3 fF
+VREF               20 fF                   38.8 fF             112.1 fF
+VREF_DRIVE         10 fF                   7.9 fF              23.4 fF
+VREF_SENSE         none                    4.0 fF              6.3 fF
+zero               none                    13.5 fF             19.5 fF
+=================  ======================  ==================  ==================
+
+VB's and VREF's totals carry nodes that hold them (VDD and damp), so their
+excess over the estimates does not matter beside 1.5 pF and 45 pF. The drive
+node is the one that counts: in the receiver VREF_DRIVE and VREF_SENSE are
+one net, and zero joins it through xcz above 0.7 MHz, so the loop sees
+about 45 fF where the schematic had 10 fF. The bias_block bench reads a
+follower margin of 74.6 deg at tt, 76.6 deg at ss_hot_bcs and 72.4 deg at
+ff_cold on the extracted bias.
