@@ -87,8 +87,8 @@ bias        IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS    PMOS diode on IREF, an
                                                           (rppd, filtered by a cmim), a
                                                           flipped voltage follower that holds
                                                           VREF while sinking the Y currents,
-                                                          5 pF on VREF and 40 pF damped by
-                                                          100 Ohm
+                                                          5 pF on VREF and 30 pF damped by
+                                                          133 Ohm
 receiver    PD OUT RANGE IREF VDD VSS                     ccii_core, tia and bias with every
                                                           break port joined, RANGE_ON from
                                                           tia to ccii_core's RANGE
@@ -155,7 +155,8 @@ OUT's swing coupled through M8's gate-drain capacitance settles within a few
 nanoseconds and leaves no slow tail behind the photocurrent's edges. RF is 50 kOhm of rppd with CF across
 it. The leg is R_leg in series with the TG, with C_leg across R_leg. R_leg is
 set at tt from the whole chain for a typical ratio of 5.00. VREF is decoupled
-by at least 5 pF of cap_cmim and R_REF is filtered by at least 10 pF.
+by 5 pF of cap_cmim and 30 pF damped by 133 Ohm, and R_REF is filtered by
+1 pF, which leaves about 3 nA of VREF's noise at the input.
 
 Start-up
 --------

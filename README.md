@@ -112,9 +112,9 @@ What the project needs:
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: ccii, ccii_core, tia, bias, receiver |
-| `layout/` | `ccii_core.py` draws the core into `build/gds/`, `check_rules.py` measures LU.b and the wide-line spacing, `plot_layout.py` draws the picture |
+| `layout/` | `ccii_core.py` and `bias.py` draw the core and the bias generator into `build/gds/`, `check_rules.py` measures LU.b and the wide-line spacing, `plot_layout.py` draws the picture |
 | `benches/` | ngspice decks, one a bench, `measure.py` (PRBS slicing, overshoot, settling, loop gain) and `crossings.py` |
-| `benches/blocks/`, `benches/core/` | block benches of the TIA and the bias generator, the core's own bench |
+| `benches/blocks/`, `benches/core/`, `benches/bias/` | block benches of the TIA and the bias generator, the core's and the bias's own benches |
 | `signoff/` | the configurations, the locked limits (a copy, never edited) and the pending list |
 | `model/` | the small-signal model of the chain (`chain.py`), its fit from the block benches (`blocks.py`), the model bench's post (`bench.py`) and the eye records (`eyes.py`) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
