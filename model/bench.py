@@ -104,17 +104,17 @@ def run_decks(root, folder, header, netlist):
 
 def fit_states(folder):
     """Conveyor and TIA of every range and share, 50 kOhm range first."""
-    states = {}
+    states, data_50k = {}, {}
     for range_index, range_name in RANGES.items():
         for share in SHARES:
             data = blocks.read_state(folder, f"r{range_index}_s{share}")
             try:
                 conveyor = blocks.fit_conveyor(data)
-                feedback = None
                 if range_index == 1:
-                    tia_50k = states[("50", share)][1]
-                    feedback = (tia_50k.r_f, tia_50k.c_f)
-                tia = blocks.fit_tia(data, feedback)
+                    tia = blocks.fit_tia(data, data_50k[share], states[("50", share)][1])
+                else:
+                    data_50k[share] = data
+                    tia = blocks.fit_tia(data)
             except ModelError as error:
                 raise ModelError(f"state r{range_index}_s{share}: {error}") from None
             states[(range_name, share)] = (conveyor, tia)

@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 from benches import measure
+from model import chain
 from model.chain import Conveyor, ModelError, Tia
 
 # Every block is fitted over the same band. It reaches past the 10 kOhm
@@ -152,27 +153,58 @@ def fit_conveyor(state):
     return Conveyor(r_in=r_in, l_in=l_in, r_l=r_l, c_x=c_x, a_0=a_0, w_c=w_c, q_c=q_c, g_c=g_c, c_c=c_c)
 
 
-# pi model: Y_F = -y12, gm = y21 - y12, Y_in = y11 + y12, Y_out = y22 + y12
-def fit_tia(state, feedback_50k=None):
-    """TIA of one state. On the 10 kOhm range, feedback_50k is the (RF, CF)
-    pair of the 50 kOhm range, and what the leg adds is fitted on its own."""
+# Y_F = (1/RF) theta/sinh(theta) + s CF, theta = sqrt(s RF C_RF). For each
+# RF C_RF on a grid the fit is linear in 1/RF and CF, weighted by 1/|Y_F| so
+# that the low end of the band, which sets RF, counts as much as the top. A
+# second grid, one coarse step either side of the best, refines it.
+def fit_feedback(frequency, admittance, steps=201, tau_top=20e-9):
+    band = fit_band(frequency)
+    s = 2j * math.pi * frequency[band]
+    weight = 1 / np.abs(admittance[band])
+
+    def trial(tau):
+        shape = chain.rf_transfer(s, 1.0, tau)
+        g, c = solve_complex([shape * weight, s / SCALE * weight], admittance[band] * weight)
+        error = float(np.sum(np.abs((g * shape + s / SCALE * c) / admittance[band] - 1) ** 2))
+        return error, g, c / SCALE, tau
+
+    step = tau_top / (steps - 1)
+    coarse = [fit for fit in map(trial, np.linspace(0, tau_top, steps)) if fit[1] > 0]
+    if not coarse:
+        raise ModelError("feedback has no positive conductance")
+    centre = min(coarse)[3]
+    fine = [fit for fit in map(trial, np.linspace(max(centre - step, 0), centre + step, steps)) if fit[1] > 0]
+    _, g, c_f, tau = min(coarse + fine)
+    return 1 / g, c_f, tau * g
+
+
+# pi model: Y_F = -y12, gm = y21 - y12, Y_in = y11 + y12, Y_out = y22 + y12,
+# with RF's own shunt at each end taken off Y_in and Y_out
+def fit_tia(state, state_50k=None, tia_50k=None):
+    """TIA of one state. On the 10 kOhm range, state_50k and tia_50k are the
+    data and the TIA of the 50 kOhm range at the same photocurrent: the leg is
+    what the 10 kOhm range's Y_F adds to the 50 kOhm range's, point by point."""
     frequency = state["frequency"]
+    s = 2j * math.pi * frequency
     y_f = -state["y12"]
     gm, _ = fit_admittance(frequency, state["y21"] - state["y12"])
-    g_in, c_in = fit_admittance(frequency, state["y11"] + state["y12"])
-    g_out, c_out = fit_admittance(frequency, state["y22"] + state["y12"])
     if gm <= 0:
         raise ModelError(f"TIA gm is {gm:.3g} S, so M_TIA is not conducting")
-    if feedback_50k is None:
-        g_f, c_f = fit_admittance(frequency, y_f)
-        if g_f <= 0:
-            raise ModelError(f"feedback conductance is {g_f:.3g} S")
-        return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=1 / g_f, c_f=c_f)
+    if tia_50k is None:
+        r_f, c_f, c_rf = fit_feedback(frequency, y_f)
+    else:
+        r_f, c_f, c_rf = tia_50k.r_f, tia_50k.c_f, tia_50k.c_rf
+    shunt = chain.rf_shunt(s, r_f, c_rf)
+    g_in, c_in = fit_admittance(frequency, state["y11"] + state["y12"] - shunt)
+    g_out, c_out = fit_admittance(frequency, state["y22"] + state["y12"] - shunt)
+    if tia_50k is None:
+        return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=r_f, c_f=c_f, c_rf=c_rf)
+    if state_50k is None or len(state_50k["frequency"]) != len(frequency) or \
+            not np.allclose(state_50k["frequency"], frequency):
+        raise ModelError("the 50 kOhm state is missing or on another frequency grid")
 
     # Z_leg = R_TG + R_leg / (1 + s R_leg C_leg) = (a0 + a1 s) / (1 + b s)
-    r_f, c_f = feedback_50k
-    s = 2j * math.pi * frequency
-    leg = 1 / (y_f - 1 / r_f - s * c_f)
+    leg = 1 / (y_f + state_50k["y12"])
     a0, a1, b = fit_first_order(frequency, leg)
     if b <= 0:
         raise ModelError("leg impedance has no capacitance across R_leg")
@@ -180,5 +212,5 @@ def fit_tia(state, feedback_50k=None):
     r_leg = a0 - r_tg
     if r_tg < 0 or r_leg <= 0:
         raise ModelError(f"leg splits into R_TG = {r_tg:.3g} and R_leg = {r_leg:.3g} Ohm")
-    return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=r_f, c_f=c_f,
+    return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=r_f, c_f=c_f, c_rf=c_rf,
                r_tg=r_tg, r_leg=r_leg, c_leg=b / r_leg)

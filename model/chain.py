@@ -37,6 +37,7 @@ class Tia:
     r_tg: Optional[float] = None    # leg, 10 kOhm range only
     r_leg: Optional[float] = None
     c_leg: Optional[float] = None
+    c_rf: Optional[float] = None    # RF's own capacitance, spread along its segments
 
 
 # CONVEYOR
@@ -59,9 +60,29 @@ def conveyor_transfer(s, conveyor):
 
 # TIA
 
-# Y_F = 1/RF + s CF, and on the 10 kOhm range + 1 / (R_TG + R_leg || 1/(s C_leg))
+# RF is a row of segments, so its own capacitance C_RF is spread along it. As
+# a uniform RC line with theta = sqrt(s RF C_RF) it passes (1/RF) theta/sinh(theta)
+# from OUT to IN and puts (1/RF) theta tanh(theta/2) on each end. With no C_RF
+# both fall back to the lumped resistor.
+def _theta(s, r_f, c_rf):
+    theta = np.sqrt(np.asarray(s * r_f * (c_rf or 0.0), dtype=complex))
+    small = np.abs(theta) < 1e-4
+    return theta, small, np.where(small, 1.0, theta)
+
+
+def rf_transfer(s, r_f, c_rf):
+    theta, small, safe = _theta(s, r_f, c_rf)
+    return np.where(small, 1 - theta ** 2 / 6, safe / np.sinh(safe)) / r_f
+
+
+def rf_shunt(s, r_f, c_rf):
+    theta, small, safe = _theta(s, r_f, c_rf)
+    return np.where(small, theta ** 2 / 2, safe * np.tanh(safe / 2)) / r_f
+
+
+# Y_F = RF's transfer + s CF, and on the 10 kOhm range + 1 / (R_TG + R_leg || 1/(s C_leg))
 def feedback_admittance(s, tia):
-    admittance = 1 / tia.r_f + s * tia.c_f
+    admittance = rf_transfer(s, tia.r_f, tia.c_rf) + s * tia.c_f
     if tia.r_leg is not None:
         admittance = admittance + 1 / (tia.r_tg + tia.r_leg / (1 + s * tia.r_leg * tia.c_leg))
     return admittance
@@ -72,8 +93,8 @@ def feedback_admittance(s, tia):
 def tia_transimpedance(s, tia, conveyor):
     y_f = feedback_admittance(s, tia)
     y_source = conveyor.g_c + s * conveyor.c_c
-    y_in = tia.g_in + s * tia.c_in
-    y_out = tia.g_out + s * tia.c_out
+    y_in = tia.g_in + s * tia.c_in + rf_shunt(s, tia.r_f, tia.c_rf)
+    y_out = tia.g_out + s * tia.c_out + rf_shunt(s, tia.r_f, tia.c_rf)
     delta = (y_source + y_in + y_f) * (y_out + y_f + s * C_L) + y_f * (tia.gm - y_f)
     return -(tia.gm - y_f) / delta
 

@@ -97,7 +97,7 @@ def load_parameters(path):
             raise ModelError(f"{where}: needs conveyor, tia and figures")
         conveyor = _block(entry["conveyor"], Conveyor, CONVEYOR_FIELDS, f"{where}.conveyor")
         leg = ("r_tg", "r_leg", "c_leg") if key.startswith("r50") else ()
-        tia = _block(entry["tia"], Tia, TIA_FIELDS, f"{where}.tia", optional=leg)
+        tia = _block(entry["tia"], Tia, TIA_FIELDS, f"{where}.tia", optional=leg + ("c_rf",))
         figures = entry["figures"]
         if not isinstance(figures, dict):
             raise ModelError(f"{where}.figures: not a table")

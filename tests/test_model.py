@@ -127,8 +127,9 @@ def test_fit_current_gain():
 
 def fake_state(tia):
     y_f = chain.feedback_admittance(S, tia)
-    y_in = tia.g_in + S * tia.c_in
-    y_out = tia.g_out + S * tia.c_out
+    shunt = chain.rf_shunt(S, tia.r_f, tia.c_rf)
+    y_in = tia.g_in + S * tia.c_in + shunt
+    y_out = tia.g_out + S * tia.c_out + shunt
     return {"frequency": FREQUENCY, "y11": y_in + y_f, "y12": -y_f, "y21": tia.gm - y_f, "y22": y_out + y_f}
 
 
@@ -140,8 +141,35 @@ def test_fit_tia_and_leg():
     assert fitted_50k.r_leg is None
 
     tia_10k = Tia(**{**tia_50k.__dict__, "r_tg": 85.0, "r_leg": 12.4e3, "c_leg": 19e-15})
-    fitted_10k = blocks.fit_tia(fake_state(tia_10k), (fitted_50k.r_f, fitted_50k.c_f))
+    fitted_10k = blocks.fit_tia(fake_state(tia_10k), fake_state(tia_50k), fitted_50k)
     assert (fitted_10k.r_tg, fitted_10k.r_leg, fitted_10k.c_leg) == pytest.approx((85.0, 12.4e3, 19e-15), rel=1e-4)
+
+
+# RF drawn as segments: its spread capacitance is found on the grid and kept
+# out of CF, C_in and the leg.
+def test_fit_spread_rf_and_leg():
+    tia_50k = Tia(gm=4.9e-3, g_in=1e-7, c_in=210e-15, g_out=155e-6, c_out=320e-15, r_f=50e3, c_f=32e-15,
+                  c_rf=55e-15)
+    fitted_50k = blocks.fit_tia(fake_state(tia_50k))
+    assert (fitted_50k.r_f, fitted_50k.c_f, fitted_50k.c_rf, fitted_50k.c_in) == \
+        pytest.approx((50e3, 32e-15, 55e-15, 210e-15), rel=1e-2)
+
+    tia_10k = Tia(**{**tia_50k.__dict__, "r_tg": 85.0, "r_leg": 12.4e3, "c_leg": 27e-15})
+    fitted_10k = blocks.fit_tia(fake_state(tia_10k), fake_state(tia_50k), fitted_50k)
+    assert (fitted_10k.r_tg, fitted_10k.r_leg, fitted_10k.c_leg) == pytest.approx((85.0, 12.4e3, 27e-15), rel=1e-4)
+    with pytest.raises(ModelError, match="50 kOhm state"):
+        blocks.fit_tia(fake_state(tia_10k), None, fitted_50k)
+
+
+def test_spread_rf_lowers_feedback_at_high_frequency():
+    lumped = ideal_tia()
+    spread = ideal_tia(c_rf=60e-15)
+    low, high = np.array([2j * math.pi * 1e3]), np.array([2j * math.pi * 300e6])
+    assert chain.feedback_admittance(low, spread)[0].real == pytest.approx(1 / 50e3, rel=1e-6)
+    assert chain.feedback_admittance(low, lumped)[0].imag == pytest.approx(2 * math.pi * 1e3 * 30e-15, rel=1e-6)
+    assert chain.feedback_admittance(low, spread)[0].imag == pytest.approx(2 * math.pi * 1e3 * 20e-15, rel=1e-4)
+    assert abs(chain.rf_transfer(high, 50e3, 60e-15)[0]) < 0.9 / 50e3
+    assert chain.rf_shunt(low, 50e3, 60e-15)[0].imag == pytest.approx(2 * math.pi * 1e3 * 30e-15, rel=1e-4)
 
 
 def test_tia_that_is_off_fails():
