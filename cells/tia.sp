@@ -7,8 +7,23 @@ xm8 OUT VB VDD VDD sg13_hv_pmos w=200u l=0.5u ng=100     $ 100 bias units of 2u/
 * FEEDBACK
 * CF holds the TIA's pole below the conveyor's own peaking near 120 MHz, so the
 * chain does not peak where both still have gain.
-xrf OUT IN VSS rppd w=1u l=194.4u b=0                      $ 50.0 kOhm at tt
-xcf OUT IN cap_cmim w=3.5u l=3.5u                          $ 18 fF, 31 fF with Cgd and RF's spread
+* RF and R_leg are segments of one width, interleaved in the layout, so that
+* their ratio holds over process, temperature and gradients. Each segment adds
+* two end resistances (17.5 Ohm each at 2 um, inverse in width), so the lengths
+* are set for the totals. At 1.5 um the ratio's mismatch is that of the former
+* 1 um RF and 2 um leg; a wider RF adds capacitance along its length, which
+* costs 50 kOhm bandwidth at equal overshoot.
+xrf1 OUT rf1 VSS rppd w=1.5u l=28.81u b=0                  $ ten segments, 50.0 kOhm at tt
+xrf2 rf1 rf2 VSS rppd w=1.5u l=28.81u b=0
+xrf3 rf2 rf3 VSS rppd w=1.5u l=28.81u b=0
+xrf4 rf3 rf4 VSS rppd w=1.5u l=28.81u b=0
+xrf5 rf4 rf5 VSS rppd w=1.5u l=28.81u b=0
+xrf6 rf5 rf6 VSS rppd w=1.5u l=28.81u b=0
+xrf7 rf6 rf7 VSS rppd w=1.5u l=28.81u b=0
+xrf8 rf7 rf8 VSS rppd w=1.5u l=28.81u b=0
+xrf9 rf8 rf9 VSS rppd w=1.5u l=28.81u b=0
+xrf10 rf9 IN VSS rppd w=1.5u l=28.81u b=0
+xcf OUT IN cap_cmim w=4.6u l=4.6u                          $ 32 fF, set at ss_hot_bcs against RF's spread C
 
 * DARK OFFSET
 * IN gives up 5 uA on the 50 kOhm range and 24 uA on the 10 kOhm range, so
@@ -27,8 +42,10 @@ xoff_switch IN RANGE_ON off_b VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * 10 KOHM LEG
 xtg_n IN RANGE_ON leg VSS sg13_hv_nmos w=24u l=0.45u ng=4  $ 85 Ohm at tt, 210 Ohm at ss_hot
 xtg_p IN range_off leg VDD sg13_hv_pmos w=4u l=0.4u ng=1   $ nearly off at IN, kept small
-xr_leg OUT leg VSS rppd w=2u l=104.7u b=0                  $ trimmed from the chain for a ratio of 5.00 at tt
-xc_leg OUT leg cap_cmim w=3.5u l=3.5u                      $ 19 fF
+xr_leg1 OUT leg1 VSS rppd w=1.5u l=26.02u b=0               $ trimmed from the chain for a ratio of 5.00 at tt
+xr_leg2 leg1 leg2 VSS rppd w=1.5u l=26.02u b=0
+xr_leg3 leg2 leg VSS rppd w=1.5u l=26.02u b=0
+xc_leg OUT leg cap_cmim w=4.2u l=4.2u                      $ 27 fF
 
 * RANGE DECODE
 * RANGE_ON also switches RS in both conveyors, so the leg and I_S change at
@@ -44,9 +61,5 @@ xst_p2 range_off RANGE st_p VDD sg13_hv_pmos w=2u l=0.4u
 xst_pf VSS range_off st_p VDD sg13_hv_pmos w=2u l=0.4u           $ feedback, sets the lower threshold
 xinv2_n RANGE_ON range_off VSS VSS sg13_hv_nmos w=4u l=0.45u       $ drives both RS switches too
 xinv2_p RANGE_ON range_off VDD VDD sg13_hv_pmos w=8u l=0.4u
-
-* WIRE LOADS
-xw_in IN VSS cparasitic c=15f
-xw_out OUT VSS cparasitic c=20f
 
 .ends tia
