@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
 BLOCKS := tia_block bias_block
-DRAWN := ccii_core
+DRAWN := ccii_core tia
 
 .PHONY: table blocks test unit rules signoff crossings eyes layout plot plots prbs-source clean
 
