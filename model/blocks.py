@@ -111,6 +111,15 @@ def fit_first_order(frequency, impedance):
     return a0, a1 / SCALE, b / SCALE
 
 
+# Z = a0 / (1 + b s), by Z = a0 - b s Z
+def fit_pole(frequency, impedance):
+    band = fit_band(frequency)
+    s = 2j * math.pi * frequency[band] / SCALE
+    z = impedance[band]
+    a0, b = solve_complex([np.ones_like(s), -s * z], z)
+    return a0, b / SCALE
+
+
 # Z_in = [R_in + (s L_in || R_L)] || 1/(s C_x)
 # C_x is searched on a grid, and the rest is linear once it is taken off.
 def fit_input_impedance(frequency, impedance, steps=201, c_x_top=200e-15):
@@ -206,11 +215,17 @@ def fit_tia(state, state_50k=None, tia_50k=None):
     # Z_leg = R_TG + R_leg / (1 + s R_leg C_leg) = (a0 + a1 s) / (1 + b s)
     leg = 1 / (y_f + state_50k["y12"])
     a0, a1, b = fit_first_order(frequency, leg)
+    r_tg = a1 / b if b > 0 else 0.0
+    if b > 0 and r_tg < 0:
+        # R_TG is 1 to 2% of the leg and shows only far above the leg's pole,
+        # where the leg's own spread capacitance adds phase that this form
+        # reads as a negative R_TG. The TG is then taken as a short.
+        a0, b = fit_pole(frequency, leg)
+        r_tg = 0.0
     if b <= 0:
         raise ModelError("leg impedance has no capacitance across R_leg")
-    r_tg = a1 / b
     r_leg = a0 - r_tg
-    if r_tg < 0 or r_leg <= 0:
+    if r_leg <= 0:
         raise ModelError(f"leg splits into R_TG = {r_tg:.3g} and R_leg = {r_leg:.3g} Ohm")
     return Tia(gm=gm, g_in=g_in, c_in=c_in, g_out=g_out, c_out=c_out, r_f=r_f, c_f=c_f, c_rf=c_rf,
                r_tg=r_tg, r_leg=r_leg, c_leg=b / r_leg)

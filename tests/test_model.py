@@ -161,6 +161,20 @@ def test_fit_spread_rf_and_leg():
         blocks.fit_tia(fake_state(tia_10k), None, fitted_50k)
 
 
+# A leg with its own spread capacitance reads as a negative R_TG, so the TG
+# is taken as a short and the DC value stays whole.
+def test_spread_leg_takes_tg_as_short():
+    tia_50k = Tia(gm=4.9e-3, g_in=1e-7, c_in=210e-15, g_out=155e-6, c_out=320e-15, r_f=50e3, c_f=32e-15,
+                  c_rf=55e-15)
+    state_50k = fake_state(tia_50k)
+    leg = chain.rf_transfer(S, 13.6e3, 14e-15) + S * 27e-15
+    state_10k = dict(state_50k, y11=state_50k["y11"] + leg, y12=state_50k["y12"] - leg, y22=state_50k["y22"] + leg)
+    fitted = blocks.fit_tia(state_10k, state_50k, blocks.fit_tia(state_50k))
+    assert fitted.r_tg == 0.0
+    assert fitted.r_leg == pytest.approx(13.6e3, rel=1e-3)
+    assert 27e-15 - 14e-15 / 3 < fitted.c_leg < 27e-15
+
+
 def test_spread_rf_lowers_feedback_at_high_frequency():
     lumped = ideal_tia()
     spread = ideal_tia(c_rf=60e-15)
