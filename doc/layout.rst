@@ -194,3 +194,202 @@ The schematic of the core no longer carries estimated wire loads. The
 chain benches run the extracted core, so every row of the receiver sees
 these loads, gate-area term included. The table comes from
 ``signoff extract signoff/core.toml ccii_core`` on the layout as built.
+
+TIA layout
+==========
+
+The TIA (``tia``: M_TIA and M8, RF and the 10 kOhm leg with CF and C_leg,
+the dark-offset sink and its 2.4 pF capacitor, the TG and the RANGE decoder)
+is drawn by ``layout/tia.py`` in the same way as the core, from the kit's
+PCells. ``make layout`` writes ``build/gds/tia.gds`` with the top cell
+``tia``. The TIA measures 116.5 um by 100.3 um (11,680 um2).
+
+The script reads every size from ``cells/tia.sp``. It stops with a message
+when a finger count, the number of RF or leg segments or the number of sink
+units changes, when RF and the leg are no longer equal segments of one
+width, or when a capacitor is no longer square, because the patterns below
+are drawn for them. Two helpers are the script's own: a device class that
+places one multi-finger PCell and joins its gates in one poly bar, and a
+Metal3 riser between Metal1 pads.
+
+.. figure:: tia_layout.png
+   :width: 100%
+
+   The TIA, drawn from ``build/gds/tia.gds`` by ``layout/plot_layout.py``
+   (generated, do not edit), in the same layers and colours as the core.
+
+Floorplan
+---------
+
+From the bottom up:
+
+- the dark-offset sink, five rows of 2 um x 8 um units, with the 40 um
+  square offset capacitor over it
+- the feedback array, one row of 1.5 um rppd segments, with CF and C_leg to
+  its left
+- the NMOS row: the decoder's NMOS at the left, the sink switch and the TG
+  in the middle, M_TIA at the right
+- the PMOS row in one N-well band: M8, the offset reference, the inverter's
+  PMOS and the Schmitt trigger's PMOS
+
+IN is the sensitive net, so it has its own Metal3 column over the middle of
+the sink array, where the sink's IN units have their centroid. The first RF
+segment, CF's bottom plate, the sink switch and both halves of the TG sit
+at that column. The TG's PMOS has its own N-well beside the TG's NMOS, with
+its own tie, so that IN and the leg never run across the PMOS row. OUT has
+a 1 um Metal3 column at the far end of the feedback array, where the last RF
+segment, the leg's first segment, M_TIA's drain track and M8's drain track
+meet it. M8's 1 mA runs from its drain track down this column into M_TIA's.
+CF and C_leg reach OUT through a Metal4 line along the top of the feedback
+array. The leg rises in a Metal3 column from its last segment to the TG.
+
+The bias and control nets (VB, IREF, RANGE, RANGE_ON, range_off, off_ref,
+off_b) run on Metal2 tracks to Metal3 columns at the left edge. GATE is a
+short Metal3 stub on M_TIA's gate track, separate from IN, as in the
+schematic. Inside each row the gate tracks lie above the devices, each
+device's gate track below any track that one of its strips rises to.
+
+The offset capacitor's bottom plate (VSS) faces the sink array and reaches
+the middle tie rail through a via stack. Its top plate (off_ref) leaves
+through a Metal5 island to the off_ref column in Metal4.
+
+Matching
+--------
+
+================================  ======================================================  ==================
+Devices                           Arrangement                                             Dummies
+================================  ======================================================  ==================
+RF (ten segments) and R_leg       one row of 1.5 um segments, FFFLFFLFFLFFF, the leg's    one segment at
+(three segments)                  at the centre and halfway to either end, so both        each end, both
+                                  strings have their centroid on the centre segment       ends at VSS
+offset sink: diode D (10 units),  five rows of seven 2 um x 8 um units, symmetric under   one unit at each
+IN units A (5), switched units    a half turn about the centre unit, except one B unit    row end and one
+B (19)                            whose image is a dummy. D and A share the centroid, B   inside, at VSS
+                                  is 0.05 of a pitch (0.5 um) off. Units right of the
+                                  centre line have their source on the right
+M8 (100 units)                    one PCell of 102 fingers of 2 um x 0.5 um in one row    one finger at each
+                                                                                          end, at VDD
+M_TIA (8 fingers)                 one PCell of 10 fingers of 5 um x 0.45 um               one finger at each
+                                                                                          end, at VSS
+CF, C_leg                         beside the IN end of the feedback array                 none
+================================  ======================================================  ==================
+
+The sink's pattern, row 0 at the bottom, is BDBABDB, DBBDBBD, BABAXAB,
+DBBDBBD, BDBABDB. Ten, five and nineteen units have no arrangement that is
+symmetric for all three, since two of the counts are odd. We keep D and A
+exact, because each range's dark offset is its DC feedback resistance times
+the A (or A + B) current mirrored from the diode, and leave B, which only
+adds on the 10 kOhm range, 0.5 um off.
+
+Every segment adds the rppd's two end resistances (35 Ohm um / w each), so
+the lengths in the schematic are set for the totals: 50.0 kOhm for RF
+(28.81 um segments) and 13.6 kOhm for the leg (26.02 um segments) at tt. The
+leg was trimmed again in the chain with the TIA extracted, and
+``signoff sim signoff/receiver.toml transfer --corner tt --samples 0``
+reads zt_ratio = 5.0003.
+
+Ties and wide lines
+-------------------
+
+A substrate tie rail runs under every sink row and under the NMOS row, and
+Metal1 straps at both ends of the sink array join all of them. Every N+ area
+is within 7.2 um of a tie, about a third of the 20 um of LU.b. The PMOS row's N-well carries one tie rail, the VDD
+port, and the TG's N-well a tie strip beside its PMOS that reaches VDD in
+Metal3. M8's and M_TIA's drain tracks and the OUT column are 1 um wide for
+the 1 mA; every wide line keeps the wide-line spacing.
+
+::
+
+   python3 layout/check_rules.py build/gds/tia.gds
+
+reports 0 violations of LU.b and of the wide-line spacing rules.
+
+Ports
+-----
+
+=================  =========  ===============================================
+Port               Layer      Place
+=================  =========  ===============================================
+IN                 Metal3     IN column over the sink array, top end
+GATE               Metal3     stub above M_TIA's gate track
+OUT                Metal3     OUT column right of the feedback array, top end
+VB                 Metal3     left column, top end
+IREF               Metal3     left column, top end
+RANGE              Metal3     left column, top end
+RANGE_ON           Metal3     left column, top end
+VDD                Metal1     N-well tie rail under the PMOS row
+VSS                Metal1     bottom substrate tie rail
+=================  =========  ===============================================
+
+Verification
+------------
+
+``signoff run signoff/tia.toml`` passes DRC (the kit's deck), LVS, the
+extraction, the TIA's own row and the planted layout fault, which takes the
+leg off its middle segment and which LVS refuses. The row tia_ratio_spread
+takes the TIA's DC transimpedance on each range with IN fed from a current
+source (``benches/tia/transfer_tia.sp``) and holds the relative standard
+deviation of their ratio over 30 fixed-seed samples to 0.35% at each of the
+five corners. Of the specification's 3% window for the receiver's ratio,
+the corners take about half, which leaves 0.5% in sigma for all mismatch,
+shared in power between the TIA and the conveyor.
+
+===========  ==========================================
+Corner       tia_ratio_spread (sigma/mean, 30 samples)
+===========  ==========================================
+tt           0.108%
+ss_hot       0.106%
+ss_hot_bcs   0.105%
+ss_cold      0.107%
+ff_cold      0.109%
+===========  ==========================================
+
+These come from ``signoff run signoff/tia.toml``, which ends in SIGNOFF
+PASS, on the extracted TIA. The mean ratio of the TIA alone is 4.738 at tt
+(48.17 over 10.17 kOhm), not five, because the chain's ratio also holds the
+conveyor's gain difference between its two currents.
+
+With the TIA and the core extracted and the bias still a schematic, the two
+tightest rows of the receiver over their 30 samples read as follows
+(``signoff sim signoff/receiver.toml transfer`` and ``zero`` with
+``--corner tt,ss_hot,ss_hot_bcs,ss_cold,ff_cold --samples 30``):
+
+===========  ==========================  ===========================
+Corner       zt_ratio, mean +- 3 sigma   dvout0_mv, mean +- 3 sigma
+===========  ==========================  ===========================
+tt           4.945 to 5.044              -31.3 to 29.1
+ss_hot       4.967 to 5.050              -29.1 to 25.0
+ss_hot_bcs   5.015 to 5.098              -23.7 to 20.9
+ss_cold      4.888 to 5.000              -37.9 to 33.7
+ff_cold      4.929 to 5.042              -32.9 to 30.6
+===========  ==========================  ===========================
+
+Both stay within their limits (4.85 to 5.15, and 50 mV) at every corner.
+With the former schematic TIA (one 1 um RF and one 2 um leg) the receiver's
+own run read 4.882 and -37.4 mV at ss_cold.
+The whole receiver configuration has not been run with the TIA drawn.
+
+In ``signoff/receiver.toml`` the TIA is listed with its layout, so every
+chain bench runs the extracted TIA beside the extracted core.
+
+Node capacitance
+----------------
+
+The figures below come from ``build/extracted/tia.spice``, written by
+``signoff extract signoff/tia.toml tia``, read with the same awk line as
+the core's (capacitors to VSS, and all capacitors on the net).
+
+=================  ======================  ==================  ==================
+Net                Schematic estimate      Extracted, to VSS   Extracted, total
+=================  ======================  ==================  ==================
+IN                 15 fF                   12.5 fF             22.4 fF
+OUT                20 fF                   15.8 fF             49.9 fF
+=================  ======================  ==================  ==================
+
+IN's coupling beyond VSS is to off_b (3.3 fF), the leg (2.6 fF, mostly
+across the TG's own strips), off_ref (2.1 fF), RANGE_ON and OUT (0.6 fF
+each). OUT's total is over twice its estimate. Nearly all of the excess lies
+along M8, where the drain track crosses the hundred gates and the source
+strips: 15.7 fF to VDD and 14.0 fF to VB, both quiet nodes. These figures
+hold only the wiring; the junctions are in the devices' own models. The
+schematic of the TIA no longer carries estimated wire loads.

@@ -7,9 +7,9 @@ TIA never sees the diode's capacitance. A replica conveyor sinks the
 conveyor's standing current at the TIA input through a wide-swing flip
 mirror, so the dark output is the same on both ranges. RANGE selects
 50 kOhm (0 to 10 uA) or 10 kOhm (0 to 50 uA). The whole chain is
-hand-written ngspice netlists of sg13_hv MOS, rppd and cap_cmim, and the
-conveyor core (both conveyors and the flip mirror) is drawn by a klayout.db
-script.
+hand-written ngspice netlists of sg13_hv MOS, rppd and cap_cmim. The
+conveyor core (both conveyors and the flip mirror) and the TIA are drawn by
+klayout.db scripts.
 
 ```
                  VDD
@@ -59,10 +59,20 @@ schematics.
 | VREF follower margin, 30 samples (project row) | at least 0 mV | 306.1 mV | ss_hot | receiver | extracted core; tia and bias schematic |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
 | Core DRC, LVS, extraction, area | pass | pass, 14,872 um2 | | core | layout |
+| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.109 % | ff_cold | tia | extracted TIA |
+| TIA DRC, LVS, extraction, area | pass | pass, 11,680 um2 | | tia | layout |
 | PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) | | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model |
 
-Every row above is met. The receiver run and the core run each end in
-SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. What is still open
+Every row above is met. The receiver run, the core run and the TIA run each
+end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
+
+The receiver rows above predate the drawn TIA. Since it was drawn, every
+chain bench runs the TIA extracted, and the receiver configuration has not
+been run whole again. With the TIA and the core extracted, each bench was
+run once at tt with every row met, and zt_ratio and the zero-light
+difference over their 30 samples at all five corners: 4.888 to 5.098 and
+-37.9 to 33.7 mV at 3 sigma, the low ends at ss_cold. The figures are in
+the TIA part of `doc/layout.rst`. What is still open
 stands in `signoff/pending`, which CI prints. The short benches were also
 run at seven crossings of process, temperature, supply and passives
 (`doc/crossings.rst`), with no row missed. One target of the design
@@ -90,7 +100,7 @@ The project's tests and the whole sign-off:
     make test
 
 `make test` runs the tests of the project's scripts (pytest), the
-project's own layout rule check on the drawn core, and then `signoff run`
+project's own layout rule check on every drawn block, and then `signoff run`
 on every configuration in `signoff/`. `bash .ci/run` installs what is
 missing, runs `make test` and prints `signoff/pending`. `make blocks` runs
 the TIA and bias block benches at every corner, `make crossings` the short
@@ -112,9 +122,9 @@ What the project needs:
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block: ccii, ccii_core, tia, bias, receiver |
-| `layout/` | `ccii_core.py` draws the core into `build/gds/`, `check_rules.py` measures LU.b and the wide-line spacing, `plot_layout.py` draws the picture |
+| `layout/` | `ccii_core.py` and `tia.py` draw the core and the TIA into `build/gds/`, `check_rules.py` measures LU.b and the wide-line spacing, `plot_layout.py` draws the pictures |
 | `benches/` | ngspice decks, one a bench, `measure.py` (PRBS slicing, overshoot, settling, loop gain) and `crossings.py` |
-| `benches/blocks/`, `benches/core/` | block benches of the TIA and the bias generator, the core's own bench |
+| `benches/blocks/`, `benches/core/`, `benches/tia/` | block benches of the TIA and the bias generator, the core's and the drawn TIA's own benches |
 | `signoff/` | the configurations, the locked limits (a copy, never edited) and the pending list |
 | `model/` | the small-signal model of the chain (`chain.py`), its fit from the block benches (`blocks.py`), the model bench's post (`bench.py`) and the eye records (`eyes.py`) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
