@@ -25,9 +25,14 @@ are those of nodes D and G together. We fit them as one pair because they
 lie close to each other.
 
 The TIA is gm, the input branch G_in + s C_in, the output branch
-G_out + s C_out and the feedback Y_F = 1/RF + s CF. On the 10 kOhm range the
-leg adds 1/(R_TG + R_leg || 1/(s C_leg)). The core's own output admittance
-Y_c = G_c + s C_c sits beside C_in. Nodal analysis at IN and OUT gives
+G_out + s C_out and the feedback Y_F = (1/RF) theta/sinh(theta) + s CF. RF is
+drawn as a row of segments, so its own capacitance C_RF is spread along it,
+and we take it as a uniform RC line with theta = sqrt(s RF C_RF). The line
+also puts (1/RF) theta tanh(theta/2) on each end, which is added to the input
+and output branches. With C_RF = 0 both reduce to the lumped resistor. On the
+10 kOhm range the leg adds 1/(R_TG + R_leg || 1/(s C_leg)). The core's own
+output admittance Y_c = G_c + s C_c sits beside C_in. Nodal analysis at IN
+and OUT gives
 
 - Delta = (Y_c + Y_in + Y_F)(Y_out + Y_F + s C_L) + Y_F (gm - Y_F)
 - Z_T = -H_c (gm - Y_F) / Delta
@@ -56,11 +61,16 @@ core noise                      C_PD on X, IN held from a fixed      noise curre
 TIA noise                       IN fed from a current source         input noise current
 ==============================  ===================================  ===================
 
-RF, CF and the leg are read from y12 of the 50 and 10 kOhm ranges at the
-same photocurrent, so they carry the kit's corner values, the Cgd of M_TIA
-and the resistors' spread capacitance. Every fit uses the band from 1 MHz to
-500 MHz. Z_in and A_i are linear least-squares fits after Levy, with C_x
-searched on a 1 fF grid.
+RF, C_RF and CF are read from y12 of the 50 kOhm range. For each RF C_RF
+on a grid the fit is linear in 1/RF and CF, weighted by 1/|y12|, and a finer
+grid about the best refines it. The leg is what y12 of the 10 kOhm range adds
+to that of the 50 kOhm range at the same photocurrent, point by point, so it
+carries the kit's corner values and the Cgd of M_TIA. R_TG is 1 to 2% of the
+leg and shows only far above the leg's pole, where the leg's own spread
+capacitance adds phase. Where the first-order fit reads that phase as a
+negative R_TG, the TG is taken as a short and the leg fitted as one pole, so
+its DC value stays whole. Every fit uses the band from 1 MHz to 500 MHz. Z_in and A_i are
+linear least-squares fits after Levy, with C_x searched on a 1 fF grid.
 
 The model's bandwidth is the lowest of dark, half and full scale, as the
 chain's is. Overshoot is the steady-state response to a 10 MHz square wave
@@ -69,23 +79,30 @@ with 1 ns edges, measured by the same routine as the step bench.
 Results
 -------
 
-``signoff sim signoff/receiver.toml model --corner CORNER --samples 0``,
-with ccii_core extracted:
+``signoff sim signoff/receiver.toml model --corner
+tt,ss_hot,ss_hot_bcs,ss_cold,ff_cold --samples 0``, with ccii_core and tia
+extracted and bias a schematic:
 
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 Corner      bw50 (MHz)      bw10 (MHz)      overshoot (%)         noise50 (nA)
 ----------  --------------  --------------  --------------------  --------------
 \           model   chain   model   chain   50 kOhm    10 kOhm    model   chain
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
-tt          87.29   88.98   220.30  210.24  4.59       8.94       27.18   27.55
-ss_hot      70.67   72.87   177.80  169.94  4.28       8.68       28.94   29.28
-ff_cold     103.50  104.35  261.40  248.87  4.71       9.27       25.53   25.82
+tt          80.37   81.82   195.29  188.59  3.75       8.99       27.21   27.62
+ss_hot      64.21   66.20   157.00  150.62  3.22       8.03       28.98   29.39
+ss_hot_bcs  79.11   79.82   185.35  177.22  6.49       11.41      29.47   29.79
+ss_cold     73.98   74.46   185.10  178.34  1.23       6.47       24.78   25.18
+ff_cold     97.11   97.89   234.18  226.35  4.28       9.88       25.55   25.87
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 
-The bandwidth error on the 50 kOhm range is 1.9% at tt, 3.0% at ss_hot and
-0.8% at ff_cold. ss_hot_bcs and ss_cold have not been run through the model
-bench yet. The chain's overshoot comes from the step bench and is not read
-here, so the overshoot columns are the model's alone.
+The bandwidth error on the 50 kOhm range is 1.8% at tt, 3.0% at ss_hot,
+0.9% at ss_hot_bcs, 0.7% at ss_cold and 0.8% at ff_cold. The fitted C_RF is
+56.7 to 57.4 fF over the corners. R_TG is resolved at ss_hot (195 to 230 Ohm
+from dark to full scale); at the other corners the TG is taken as a short.
+The chain's overshoot comes from the step bench and is not read here, so
+the overshoot columns are the model's alone. With the TIA extracted the
+model bench takes 4 to 12 minutes a corner (its two decks on one core
+each), against about half a minute with the schematic TIA.
 
 Limits of the model
 -------------------
