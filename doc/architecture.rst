@@ -153,8 +153,10 @@ The TIA runs M_TIA at 1.0 mA from M8. VB is held by a PMOS diode at
 200 uA, twenty units against M8's hundred, with 1.5 pF to VDD, so a step of
 OUT's swing coupled through M8's gate-drain capacitance settles within a few
 nanoseconds and leaves no slow tail behind the photocurrent's edges. RF is 50 kOhm of rppd with CF across
-it. The leg is R_leg in series with the TG, with C_leg across R_leg. R_leg is
-set at tt from the whole chain for a typical ratio of 5.00. VREF is decoupled
+it. The leg is R_leg in series with the TG, with C_leg across R_leg. RF and
+R_leg are ten and three equal rppd segments of 1.5 um, interleaved in one row
+of the layout, so their ratio holds over process, temperature and gradients.
+R_leg is set at tt from the whole chain for a typical ratio of 5.00. VREF is decoupled
 by at least 5 pF of cap_cmim and R_REF is filtered by at least 10 pF.
 
 Start-up
