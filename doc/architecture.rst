@@ -153,10 +153,12 @@ The TIA runs M_TIA at 1.0 mA from M8. VB is held by a PMOS diode at
 200 uA, twenty units against M8's hundred, with 1.5 pF to VDD, so a step of
 OUT's swing coupled through M8's gate-drain capacitance settles within a few
 nanoseconds and leaves no slow tail behind the photocurrent's edges. RF is 50 kOhm of rppd with CF across
-it. The leg is R_leg in series with the TG, with C_leg across R_leg. R_leg is
-set at tt from the whole chain for a typical ratio of 5.00. VREF is decoupled
-by 5 pF of cap_cmim and 30 pF damped by 133 Ohm, and R_REF is filtered by
-1 pF, which leaves about 3 nA of VREF's noise at the input.
+it. The leg is R_leg in series with the TG, with C_leg across R_leg. RF and
+R_leg are ten and three equal rppd segments of 1.5 um, interleaved in one row
+of the layout, so their ratio holds over process, temperature and gradients.
+R_leg is set at tt from the whole chain for a typical ratio of 5.00. VREF is
+decoupled by 5 pF of cap_cmim and 40 pF damped by 100 Ohm, and R_REF is
+filtered by 1 pF, which leaves about 3 nA of VREF's noise at the input.
 
 Start-up
 --------
