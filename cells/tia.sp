@@ -2,7 +2,11 @@
 
 * GAIN STAGE
 xm_tia OUT GATE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8  $ 4.7 mS at tt, more width adds Cgs faster than gm
-xm8 OUT VB VDD VDD sg13_hv_pmos w=200u l=0.5u ng=100     $ 100 bias units of 2u/0.5u for 1.0 mA
+* M8 is drawn in 10 um fingers, because the extraction simulates every
+* finger as a device of its own and a hundred 2 um units tripled the chain's
+* run time. The VB diode keeps its 2 um units, and the wider fingers carry
+* 7% less at the same V_GS (0.99 mA at tt against 1.06 mA).
+xm8 OUT VB VDD VDD sg13_hv_pmos w=200u l=0.5u ng=20      $ five times VB's diode for 1.0 mA
 
 * FEEDBACK
 * CF holds the TIA's pole below the conveyor's own peaking near 120 MHz, so the

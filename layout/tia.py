@@ -11,7 +11,7 @@ from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, N
 # Sizes come from the schematic. A changed finger count, segment count or
 # unit count stops the script, because the patterns below are drawn for them.
 SCHEMATIC = read_schematic("tia.sp")
-FINGERS = {"xm_tia": 8, "xm8": 100, "xoff_ref": 1, "xoff_diode": 10, "xoff_a": 5, "xoff_b": 19, "xoff_switch": 1,
+FINGERS = {"xm_tia": 8, "xm8": 20, "xoff_ref": 1, "xoff_diode": 10, "xoff_a": 5, "xoff_b": 19, "xoff_switch": 1,
            "xtg_n": 4, "xtg_p": 1, "xst_n1": 1, "xst_n2": 1, "xst_nf": 1, "xst_p1": 1, "xst_p2": 1, "xst_pf": 1,
            "xinv2_n": 1, "xinv2_p": 1}
 
@@ -378,22 +378,23 @@ thick_oxide([inverter_n, schmitt_n, feedback_n, switch, transmission_n, transmis
 
 
 # PMOS ROW
-# M8's hundred units and two dummies in one PCell, then the offset reference,
-# the inverter and the Schmitt trigger's PMOS. M8's drains take a 1 um OUT
-# track across the fingers and its gates a VB track on the bar; the other
-# devices' tracks pass above both.
+# M8's fingers and two dummies in one PCell, then the offset reference, the
+# inverter and the Schmitt trigger's PMOS. M8's drains take a 1 um OUT track
+# across the fingers and its gates a VB track on the bar; the other devices'
+# tracks pass above both.
 
 x = X0 + 1.0
-load = Device("pmosHV", x, PMOS_Y, LOAD, 102)
-for index in range(103):
-    if index % 2 == 1 or index in (0, 102):
+count = FINGERS["xm8"]
+load = Device("pmosHV", x, PMOS_Y, LOAD, count + 2)
+for index in range(count + 3):
+    if index % 2 == 1 or index in (0, count + 2):
         load.down(index, PMOS_RAIL)
     else:
         load.inside(index, "OUT", LOAD[0] / 2, 1.0)
 load.dummy(0, 0)
-load.dummy(101, 1)
-vb_y = load.gates(1, 100)
-for index in range(1, 101, 9):
+load.dummy(count + 1, 1)
+vb_y = load.gates(1, count)
+for index in range(1, count + 1, 3):
     spot = sum(load.polys[index]) / 2
     via(0, spot, vb_y)
     tracks[("VB", vb_y, 0.3)].append(spot)
@@ -429,7 +430,7 @@ thick_oxide([load, reference, inverter_p, schmitt_p, feedback_p])
 # TIES AND WELLS
 # Metal1 straps at both ends of the sink array join every substrate rail.
 
-right = feedback_p.activ.right + 2.0
+right = max(feedback_p.activ.right, gain.activ.right) + 2.0
 for y in SINK_RAILS:
     tie_rail(X0, SINK_RIGHT + 1.0, y)
 tie_rail(X0, right, NMOS_RAIL)
