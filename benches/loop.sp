@@ -2,6 +2,13 @@ receiver loop gains
 .include cells/receiver.sp
 .include benches/fixture.sp
 
+* The 32 operating points cost nearly all of this bench's time, and each
+* takes half the Newton iterations at reltol=1e-3. A loop gain is a slope
+* at the operating point, so 0.1 % of a node voltage leaves it unchanged:
+* every printed figure agreed to its last digit with reltol=1e-4, at tt and
+* in an ss_cold and an ff_cold mismatch sample.
+.option reltol=1e-3
+
 vdd vdd 0 dc {vdd}
 ipd pd 0 dc 0
 xrx pd out range iref d_main s_main d_replica s_replica d_tia s_tia d_vref s_vref

@@ -86,8 +86,9 @@ Review of the plan
    * - 8
      - VREF noise does not cancel between conveyors above 35 MHz.
      - moderate
-     - R_REF filtered by 10 pF; the replica's X carries 500 fF like the
-       photodiode.
+     - R_REF filtered (by 1 pF since the bias was drawn, see the bias's
+       capacitor table, "Bias generator layout"); the replica's X carries 500 fF
+       like the photodiode.
      - noise row and its stretch row
      - 29.7 nA rms (ss_hot_bcs)
    * - 9

@@ -419,7 +419,8 @@ The TIA (``tia``: M_TIA and M8, RF and the 10 kOhm leg with CF and C_leg,
 the dark-offset sink and its 2.4 pF capacitor, the TG and the RANGE decoder)
 is drawn by ``layout/tia.py`` in the same way as the core, from the kit's
 PCells. ``make layout`` writes ``build/gds/tia.gds`` with the top cell
-``tia``. The TIA measures 116.5 um by 100.3 um (11,680 um2).
+``tia``. The TIA measures 93.0 um by 102.3 um (9,513 um2, the area that
+``signoff run signoff/tia.toml`` reports).
 
 The script reads every size from ``cells/tia.sp``. It stops with a message
 when a finger count, the number of RF or leg segments or the number of sink
@@ -484,7 +485,7 @@ IN units A (5), switched units    a half turn about the centre unit, except one 
 B (19)                            whose image is a dummy. D and A share the centroid, B   inside, at VSS
                                   is 0.05 of a pitch (0.5 um) off. Units right of the
                                   centre line have their source on the right
-M8 (100 units)                    one PCell of 102 fingers of 2 um x 0.5 um in one row    one finger at each
+M8 (20 units)                     one PCell of 22 fingers of 10 um x 0.5 um in one row    one finger at each
                                                                                           end, at VDD
 M_TIA (8 fingers)                 one PCell of 10 fingers of 5 um x 0.45 um               one finger at each
                                                                                           end, at VSS
@@ -600,13 +601,16 @@ the core's (capacitors to VSS, and all capacitors on the net).
 Net                Schematic estimate      Extracted, to VSS   Extracted, total
 =================  ======================  ==================  ==================
 IN                 15 fF                   12.5 fF             22.4 fF
-OUT                20 fF                   15.8 fF             49.9 fF
+OUT                20 fF                   17.5 fF             43.3 fF
 =================  ======================  ==================  ==================
 
 IN's coupling beyond VSS is to off_b (3.3 fF), the leg (2.6 fF, mostly
 across the TG's own strips), off_ref (2.1 fF), RANGE_ON and OUT (0.6 fF
 each). OUT's total is over twice its estimate. Nearly all of the excess lies
-along M8, where the drain track crosses the hundred gates and the source
-strips: 15.7 fF to VDD and 14.0 fF to VB, both quiet nodes. These figures
+along M8, where the drain track crosses the gates and the source strips:
+14.6 fF to VDD and 4.9 fF to VB, both quiet nodes. With M8 as 100 units of
+2 um the same track carried 15.7 fF to VDD and 14.0 fF to VB (49.9 fF in
+all); the twenty 10 um fingers (see the failure note "M8 in a hundred
+fingers") took a third of that off. These figures
 hold only the wiring; the junctions are in the devices' own models. The
 schematic of the TIA no longer carries estimated wire loads.

@@ -1,0 +1,35 @@
+Operating point of the extracted chain
+======================================
+
+With all three blocks extracted, the receiver's whole run did not end in
+two hours: the model bench at ff_cold had not finished after 30 minutes,
+and the loop bench took 72 s a run at tt, 143 s at ss_cold and 280 to 500 s
+at ff_cold, 150 of them for the conveyor_loop row's mismatch samples.
+
+Cause: the operating point. From the kit's initial guess Newton took 700 to
+8,000 iterations on the extracted chain (243 MOS devices, 57 rppd segments)
+and diverged at the cold corners; gmin and source stepping then spent their
+own thousands of iterations before ngspice's transient fallback found the
+same solution. Every ``ac`` and ``noise`` recomputes the operating point,
+and the loop bench runs 32 of them. Nearly all of an iteration's time is
+the devices' load (1.2 ms), so the KLU solver would not have helped, and the
+kit's notes keep the default solver because KLU breaks .noise.
+
+Attempts, each on the op of three loop samples (ff_cold 3, ss_cold 5, tt 2),
+run alone:
+
+- 3000 Newton iterations, then the usual fallbacks: 149.5 s in all
+- no first Newton, 10 gmin steps: 79.2 s
+- no first Newton, no gmin stepping, 20 source steps: 45.0 s
+- straight to the transient fallback, 20 us in steps of at most 1 us:
+  28 s, about 2 s an op at every corner
+
+The node voltages agreed to six digits in all four.
+
+Fix: ``[spice]`` in ``signoff/receiver.toml`` sends every operating point
+straight to the transient fallback (``optran 0 0 0 1u 20u 0``). The loop
+bench also sets reltol=1e-3, which halves the Newton iterations of each of
+its 32 operating points; its 20 printed figures agree to the last digit
+with reltol=1e-4 at tt and in an ss_cold and an ff_cold sample. The loop
+bench now takes about 30 s a run at tt. The core, TIA and bias runs keep
+Newton with 3000 iterations, since each block alone converges within them.
