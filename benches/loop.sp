@@ -2,12 +2,15 @@ receiver loop gains
 .include cells/receiver.sp
 .include benches/fixture.sp
 
-* The 32 operating points cost nearly all of this bench's time, and each
-* takes half the Newton iterations at reltol=1e-3. A loop gain is a slope
-* at the operating point, so 0.1 % of a node voltage leaves it unchanged:
-* every printed figure agreed to its last digit with reltol=1e-4, at tt and
-* in an ss_cold and an ff_cold mismatch sample.
-.option reltol=1e-3
+* The 32 operating points cost nearly all of this bench's time. Each goes
+* straight to ngspice's transient fallback: on the extracted chain Newton,
+* gmin and source stepping spend minutes before it (see the failure note
+* "Operating point of the extracted chain"). At reltol=1e-3 each takes half
+* the iterations. A loop gain is a slope at the operating point, so 0.1 % of
+* a node voltage leaves it unchanged: every printed figure agreed to its
+* last digit with reltol=1e-4, at tt and in an ss_cold and an ff_cold
+* mismatch sample.
+.option noopiter gminsteps=0 srcsteps=0 reltol=1e-3
 
 vdd vdd 0 dc {vdd}
 ipd pd 0 dc 0

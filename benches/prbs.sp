@@ -3,6 +3,11 @@ receiver prbs7 at 100 Mb/s
 .include benches/fixture.sp
 .include benches/prbs_light.sp
 
+* The operating point goes straight to ngspice's transient fallback: on the
+* extracted chain Newton, gmin and source stepping spend minutes before it
+* (see the failure note "Operating point of the extracted chain").
+.option noopiter gminsteps=0 srcsteps=0
+
 vdd vdd 0 dc {vdd}
 * light of 0 to full scale: 10 uA on the 50 kOhm range, 50 uA on the 10 kOhm range
 gpd pd 0 light 0 10e-6

@@ -2,6 +2,11 @@ receiver zero-light output and operating margins
 .include cells/receiver.sp
 .include benches/fixture.sp
 
+* The operating point goes straight to ngspice's transient fallback: on the
+* extracted chain Newton, gmin and source stepping spend minutes before it
+* (see the failure note "Operating point of the extracted chain").
+.option noopiter gminsteps=0 srcsteps=0
+
 vdd vdd 0 dc {vdd}
 ipd pd 0 dc 0
 xrx pd out range iref vdd 0 receiver
