@@ -26,10 +26,23 @@ run alone:
 
 The node voltages agreed to six digits in all four.
 
-Fix: ``[spice]`` in ``signoff/receiver.toml`` sends every operating point
-straight to the transient fallback (``optran 0 0 0 1u 20u 0``). The loop
-bench also sets reltol=1e-3, which halves the Newton iterations of each of
-its 32 operating points; its 20 printed figures agree to the last digit
-with reltol=1e-4 at tt and in an ss_cold and an ff_cold sample. The loop
-bench now takes about 30 s a run at tt. The core, TIA and bias runs keep
-Newton with 3000 iterations, since each block alone converges within them.
+A first fix sent every operating point of the receiver's runs straight to
+the transient fallback, through ``optran 0 0 0 1u 20u 0`` in ``[spice]``
+init. The zero bench's 150 samples and the ac, noise, step and prbs benches
+at all five corners converged, but the transfer bench's DC sweep failed at
+its first point in 64 of 155 runs ("Transient op failed, timestep too
+small", trouble at node pd), most of them at ss_hot_bcs and ff_cold. The
+same sample (ss_hot_bcs 12) converges in 4 to 8 s when gmin stepping is
+allowed, and its transient fails however the fallback is set (100 ns or
+1 us steps, 10 or 20 us).
+
+Fix: ``[spice]`` in ``signoff/receiver.toml`` keeps 3000 Newton iterations
+before gmin and source stepping, which the transfer bench needs. The decks
+whose operating points cost the most (ac, noise, step, prbs, zero, loop and
+the model's block deck) carry their own ``.option noopiter gminsteps=0
+srcsteps=0`` and go straight to the transient fallback. The loop bench also
+sets reltol=1e-3, which halves the Newton iterations of each of its 32
+operating points; its 20 printed figures agree to the last digit with
+reltol=1e-4 at tt and in an ss_cold and an ff_cold sample. At tt the loop
+bench takes about 30 to 45 s a run, the zero bench 8 to 12 s, and the model
+bench 131 s at ff_cold, where it had not finished in 30 minutes.
