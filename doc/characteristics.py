@@ -9,7 +9,8 @@ import os
 import sys
 import tomllib
 
-CHAIN = "extracted core; tia and bias schematic"
+CHAIN = "three blocks extracted"
+RUNS = ("receiver", "core", "tia", "bias")                          # one signoff configuration each
 CORNERS = ("tt", "ss_hot", "ss_hot_bcs", "ss_cold", "ff_cold")   # the sign-off's five corners
 
 # ROWS
@@ -43,6 +44,9 @@ ROWS = [
     (("model_bw_50k",), "Model -3 dB bandwidth, 50 kOhm", "block benches of the corner", "MHz", "model", "receiver"),
     (("model_agreement",), "Model against transistors, bw 50 kOhm", "absolute difference", "%", "model", "receiver"),
     (("core_zero_spread",), "Core dark difference, standard deviation", "30 samples", "mV", "extracted core", "core"),
+    (("tia_ratio_spread",), "TIA's own transimpedance ratio, sigma/mean", "IN from a current, 30 samples", "",
+     "extracted TIA", "tia"),
+    (("bias_vref_spread",), "VREF, standard deviation", "bias alone, 30 samples", "mV", "extracted bias", "bias"),
 ]
 
 
@@ -161,15 +165,15 @@ def table(values_by_run, limits_by_run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the datasheet's table of electrical characteristics")
-    parser.add_argument("--receiver", default="build/signoff/receiver/spec/values.csv")
-    parser.add_argument("--core", default="build/signoff/core/spec/values.csv")
-    parser.add_argument("--receiver-config", default="signoff/receiver.toml")
-    parser.add_argument("--core-config", default="signoff/core.toml")
+    for run in RUNS:
+        parser.add_argument(f"--{run}", default=f"build/signoff/{run}/spec/values.csv",
+                            help=f"values.csv of the {run} run")
+        parser.add_argument(f"--{run}-config", default=f"signoff/{run}.toml", help=f"the {run} configuration")
     parser.add_argument("--out", default="doc/characteristics.inc")
     arguments = parser.parse_args(argv)
     try:
-        text = table({"receiver": read_values(arguments.receiver), "core": read_values(arguments.core)},
-                     {"receiver": read_limits(arguments.receiver_config), "core": read_limits(arguments.core_config)})
+        text = table({run: read_values(getattr(arguments, run)) for run in RUNS},
+                     {run: read_limits(getattr(arguments, f"{run}_config")) for run in RUNS})
     except TableError as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

@@ -91,8 +91,7 @@ def test_project_configurations_are_all_in_the_table():
     cwd = os.getcwd()
     os.chdir(root)
     try:
-        limits = {"receiver": characteristics.read_limits("signoff/receiver.toml"),
-                  "core": characteristics.read_limits("signoff/core.toml")}
+        limits = {run: characteristics.read_limits(f"signoff/{run}.toml") for run in characteristics.RUNS}
     finally:
         os.chdir(cwd)
     listed = {(run, row) for rows, _, _, _, _, run in characteristics.ROWS for row in rows}
@@ -102,7 +101,7 @@ def test_project_configurations_are_all_in_the_table():
 # TABLE
 
 def every_row(values):
-    limits = {"receiver": {}, "core": {}}
+    limits = {run: {} for run in characteristics.RUNS}
     for rows, _, _, _, _, run in characteristics.ROWS:
         values[run].setdefault(rows[0], [("tt", 2.0), ("ss_hot", 1.0), ("ff_cold", 3.0)])
         for row in rows:
@@ -111,22 +110,33 @@ def every_row(values):
 
 
 def test_table_needs_every_row():
-    _, limits = every_row({"receiver": {}, "core": {}})
-    values = {"receiver": {"bw_50k": [("tt", 89.0)]}, "core": {}}
+    _, limits = every_row({run: {} for run in characteristics.RUNS})
+    values = {run: {} for run in characteristics.RUNS}
+    values["receiver"]["bw_50k"] = [("tt", 89.0)]
     with pytest.raises(characteristics.TableError):
         characteristics.table(values, limits)
 
 
 def test_table_fails_on_a_row_it_does_not_list():
-    values, limits = every_row({"receiver": {}, "core": {}})
+    values, limits = every_row({run: {} for run in characteristics.RUNS})
     limits["core"]["new_row"] = "<= 1"
     with pytest.raises(characteristics.TableError):
         characteristics.table(values, limits)
 
 
 def test_table_of_every_row():
-    values, limits = every_row({"receiver": {}, "core": {}})
+    values, limits = every_row({run: {} for run in characteristics.RUNS})
     text = characteristics.table(values, limits)
     assert text.count("   * - ") == len(characteristics.ROWS) + 1
     assert "     - >= 0\n     - 1\n     - 2\n     - 3\n" in text
     assert "     - >= 0; >= 0\n" in text
+
+
+def test_main_fails_without_a_runs_values(tmp_path, capsys):
+    out = tmp_path / "characteristics.inc"
+    others = []
+    for run in ("receiver", "core", "bias"):
+        others += [f"--{run}", write(tmp_path / f"{run}.csv", "row,where,value\nbw_50k,tt,88.9\n")]
+    assert characteristics.main(others + ["--tia", str(tmp_path / "none.csv"), "--out", str(out)]) == 1
+    assert "none.csv: no such file" in capsys.readouterr().err
+    assert not out.exists()

@@ -7,9 +7,10 @@ TIA never sees the diode's capacitance. A replica conveyor sinks the
 conveyor's standing current at the TIA input through a wide-swing flip
 mirror, so the dark output is the same on both ranges. RANGE selects
 50 kOhm (0 to 10 uA) or 10 kOhm (0 to 50 uA). The whole chain is
-hand-written ngspice netlists of sg13_hv MOS, rppd and cap_cmim. The
-conveyor core (both conveyors and the flip mirror) and the TIA are drawn by
-klayout.db scripts.
+hand-written ngspice netlists of sg13_hv MOS, rppd and cap_cmim. Its three
+blocks, the conveyor core (both conveyors and the flip mirror), the TIA and
+the bias generator, are drawn by klayout.db scripts, and every chain bench
+runs all three extracted from their layouts.
 
 ```
                  VDD
