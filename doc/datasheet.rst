@@ -22,14 +22,27 @@ for 0 to 10 uA or 10 kOhm for 0 to 50 uA.
                                  |      \__ VC follows I_S
      IREF o-----[bias]-----VREF, VB         RANGE o--[Schmitt]--RANGE_ON
 
-The conveyor core (both conveyors, the flip mirror and its cascode bias) is
-drawn as one matched layout of 109.9 um by 135.4 um. The TIA and the bias
-generator are schematics.
+All three blocks are drawn, each as one matched layout: the conveyor core
+(both conveyors, the flip mirror and its cascode bias, 109.9 um by
+135.4 um), the TIA (93.0 um by 102.3 um) and the bias generator with its
+VREF decoupling (179.4 um by 222.0 um, nearly all of it MIM plates over the
+block's own devices). Every figure of the chain below comes from the three
+blocks extracted from these layouts.
 
 .. figure:: ccii_core_layout.png
    :width: 60%
 
    Conveyor core layout, drawn from the GDS that ``make layout`` builds.
+
+.. figure:: tia_layout.png
+   :width: 60%
+
+   TIA layout, drawn in the same way.
+
+.. figure:: bias_layout.png
+   :width: 60%
+
+   Bias generator layout, drawn in the same way.
 
 Pins
 ----
@@ -168,7 +181,7 @@ IREF
    supply.
 
 Decoupling
-   VREF carries 5 pF directly and 20 pF damped by 100 Ohm inside the IP,
+   VREF carries 5 pF directly and 40 pF damped by 100 Ohm inside the IP,
    and VB carries 1.5 pF to VDD, so neither needs a pin. The benches feed
    VDD from an ideal source, so supply rejection has not been
    characterised. VDD should be decoupled next to the block.

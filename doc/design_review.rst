@@ -182,6 +182,68 @@ Review of the first circuit
      - the rule script's tests, ``make rules``, core:drc
      - 0 violations on the core; kit_deck_gaps
 
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The receiver as it stood with the core drawn (TIA and bias as schematics)
+was run from a clean clone and read against the plan's next step, the TIA
+and bias drawn. The figures in this table come from the runs named in
+each row, with all three blocks extracted, unlike the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 12 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 18
+     - The bias carried about 61 pF of MIM, 40,700 um2 of plates, 2.7
+       times the drawn core, and five 82 um plates above the kit's largest
+       MIM device (MIM.g, 5,625 um2).
+     - serious (for the drawn bias)
+     - Every capacitor held at what its loop margin or noise needs, written
+       beside it; the damped 40 pF as eight 58 um plates; the plates over
+       the block's own MOS rows and resistors, with Metal1 to Metal4 only
+       under them (see "Bias generator layout" in the layout notes).
+     - bias:drc (the kit's deck, MIM.g included); the area that
+       ``signoff run signoff/bias.toml`` reports
+     - @AREA@
+   * - 19
+     - VDD to OUT near 0 dB at 100 MHz on the 50 kOhm range, with the
+       extracted core.
+     - serious (for the data path)
+     - A psrr bench on both ranges from 1 to 100 MHz and project rows on
+       it, with the front end mended where they need it.
+     - not built: the data path's psrr rows, pending (psrr_rows)
+     - none yet
+   * - 20
+     - The two tightest rows, zt_ratio and the zero-light difference, are
+       decided by the TIA's layout; a plain drawing of RF, R_leg or the
+       dark-offset sink loses their margin.
+     - serious (for the drawn TIA)
+     - RF and R_leg as ten and three equal 1.5 um segments interleaved
+       FFFLFFLFFLFFF with dummies; the sink's 34 units in one
+       common-centroid array with dummies; the TIA's own row over 30
+       samples.
+     - zt_ratio and zero_light_difference, 30 samples at five corners, on
+       three extracted blocks; tia_ratio_spread
+     - @ZT@
+   * - 21
+     - CI grew to 23 minutes with the core drawn; two more drawn blocks
+       add to it.
+     - moderate
+     - M8 in twenty 10 um fingers in place of a hundred 2 um units; the
+       costliest decks' operating points straight from ngspice's
+       transient fallback and the loop bench at reltol=1e-3 (see
+       "Operating point of the extracted chain"). No row, corner or sample
+       dropped.
+     - ``.ci/run`` time on a clean clone
+     - @CI@
+
 Findings of the project's reviews
 ---------------------------------
 

@@ -36,13 +36,31 @@ same sample (ss_hot_bcs 12) converges in 4 to 8 s when gmin stepping is
 allowed, and its transient fails however the fallback is set (100 ns or
 1 us steps, 10 or 20 us).
 
-Fix: ``[spice]`` in ``signoff/receiver.toml`` keeps 3000 Newton iterations
-before gmin and source stepping, which the transfer bench needs. The decks
-whose operating points cost the most (ac, noise, step, prbs, zero, loop and
-the model's block deck) carry their own ``.option noopiter gminsteps=0
-srcsteps=0`` and go straight to the transient fallback. The loop bench also
-sets reltol=1e-3, which halves the Newton iterations of each of its 32
-operating points; its 20 printed figures agree to the last digit with
-reltol=1e-4 at tt and in an ss_cold and an ff_cold sample. At tt the loop
-bench takes about 30 to 45 s a run, the zero bench 8 to 12 s, and the model
-bench 131 s at ff_cold, where it had not finished in 30 minutes.
+A second fix kept Newton and gmin stepping for the transfer bench and sent
+the other costly decks straight to the fallback. The receiver's rows all
+passed, but under the planted fault that draws CF ten times too large the
+model's block deck at ff_cold ran its fallback off to NaN ("Transient op
+failed, timestep too small", every node NaN after the rppd segments'
+thermal nodes), so the fault's run gave no value and was not counted as
+caught. The overload bench at ff_cold, still on Newton, took 374 s.
+
+Fix: with 1 TOhm from every node to ground (``rshunt=1e12``) the same
+fallback converged on the faulted deck (128 s), on the transfer samples
+where it had failed (6 to 7 s in place of 44 to 60 s, zt_ratio equal to
+six digits) and in the start-up bench (97 s at ff_cold in place of 336 s,
+the same settle times). Each deck now carries its own option line:
+
+- ac, noise, step, prbs, zero: ``noopiter gminsteps=0 srcsteps=0``, straight
+  to the fallback; their runs converged so at all five corners and in the
+  zero bench's 150 samples
+- loop: the same at reltol=1e-3, which halves each of its 32 operating
+  points' Newton iterations; its 20 printed figures agree to the last digit
+  with reltol=1e-4 at tt and in an ss_cold and an ff_cold sample
+- transfer, startup and the model's block deck: the same with
+  ``rshunt=1e12``
+- overload keeps ``[spice]``'s 3000 Newton iterations and gmin and source
+  stepping: from the fallback its RANGE sweeps read an excess of 150 mV at
+  ff_cold against 0.003 mV
+
+The receiver's benches are listed longest first, so that the short
+mismatch runs fill the cores while the long nominal runs finish.
