@@ -54,10 +54,23 @@ rules: layout
 	  $(PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; \
 	done
 
+# every configuration at once, so that the small blocks' runs fill the cores
+# that the receiver's last long runs leave idle; each run's output follows
+# when it ends, in a fixed order
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & echo $$! > build/logs/signoff-$$name.pid; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/signoff-$$name.pid) || status=1; \
+	  cat build/logs/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 # short benches away from the locked corners, outside CI
 crossings: layout

@@ -1,12 +1,6 @@
 receiver start-up
 .include cells/receiver.sp
 
-* The operating point goes straight to ngspice's transient fallback, with
-* 1 TOhm from every node to ground (rshunt) so that the fallback's
-* transient cannot run off to NaN; see the failure note "Operating point of
-* the extracted chain". 1 pA a volt moves no figure.
-.option noopiter gminsteps=0 srcsteps=0 rshunt=1e12
-
 * SUPPLY AND BENCH PARTS
 * One receiver gets IREF with the supply ramp, the other 10 us after the ramp
 * ends, when every node has been sitting without a reference.

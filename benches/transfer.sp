@@ -2,12 +2,6 @@ receiver dc transfer
 .include cells/receiver.sp
 .include benches/fixture.sp
 
-* The operating point goes straight to ngspice's transient fallback, with
-* 1 TOhm from every node to ground (rshunt) so that the fallback's
-* transient cannot run off to NaN; see the failure note "Operating point of
-* the extracted chain". 1 pA a volt moves no figure.
-.option noopiter gminsteps=0 srcsteps=0 rshunt=1e12
-
 vdd vdd 0 dc {vdd}
 * photocurrent in microamperes set by vlevel
 vlevel level 0 dc 0

@@ -383,8 +383,10 @@ The overshoot rises by up to 0.06 point, from the drive node's wiring:
 with the extracted capacitors of VREF_DRIVE, VREF_SENSE and zero removed
 the extracted bias reads 8.58 / 9.27 % at ss_hot_bcs, and the new capacitor
 sizes as a schematic with the old wire-load estimates read 8.61 / 9.28 %.
-The mismatch runs of the receiver (zero, transfer, loop) and its other
-corners were not run with the extracted bias here.
+These single runs were made while the TIA was still a schematic. The
+receiver's sign-off run with all three blocks extracted holds every row at
+the five corners and in its mismatch runs; its figures are in the README's
+table and, for the two tightest rows, in the TIA section below.
 
 Node capacitance
 ^^^^^^^^^^^^^^^^
@@ -567,25 +569,25 @@ PASS, on the extracted TIA. The mean ratio of the TIA alone is 4.738 at tt
 (48.17 over 10.17 kOhm), not five, because the chain's ratio also holds the
 conveyor's gain difference between its two currents.
 
-With the TIA and the core extracted and the bias still a schematic, the two
-tightest rows of the receiver over their 30 samples read as follows
-(``signoff sim signoff/receiver.toml transfer`` and ``zero`` with
-``--corner tt,ss_hot,ss_hot_bcs,ss_cold,ff_cold --samples 30``):
+With all three blocks extracted, the two tightest rows of the receiver
+over their 30 samples read as follows in the receiver's sign-off run
+(``signoff run signoff/receiver.toml`` in ``.ci/run``, the run that the
+README's table names):
 
 ===========  ==========================  ===========================
 Corner       zt_ratio, mean +- 3 sigma   dvout0_mv, mean +- 3 sigma
 ===========  ==========================  ===========================
-tt           4.945 to 5.044              -31.3 to 29.1
-ss_hot       4.967 to 5.050              -29.1 to 25.0
-ss_hot_bcs   5.015 to 5.098              -23.7 to 20.9
-ss_cold      4.888 to 5.000              -37.9 to 33.7
-ff_cold      4.929 to 5.042              -32.9 to 30.6
+tt           4.937 to 5.060              -29.0 to 27.0
+ss_hot       4.959 to 5.066              -26.9 to 23.2
+ss_hot_bcs   5.007 to 5.116              -21.9 to 19.4
+ss_cold      4.879 to 5.015              -35.3 to 31.3
+ff_cold      4.921 to 5.059              -30.6 to 28.4
 ===========  ==========================  ===========================
 
 Both stay within their limits (4.85 to 5.15, and 50 mV) at every corner.
-With the former schematic TIA (one 1 um RF and one 2 um leg) the receiver's
-own run read 4.882 and -37.4 mV at ss_cold.
-The whole receiver configuration has not been run with the TIA drawn.
+With the former schematic TIA (one 1 um RF and one 2 um leg) the
+receiver's run read 4.882 and -37.4 mV at ss_cold, and with the TIA and
+core drawn and the bias still a schematic 4.888 and -37.9 mV.
 
 In ``signoff/receiver.toml`` the TIA is listed with its layout, so every
 chain bench runs the extracted TIA beside the extracted core.

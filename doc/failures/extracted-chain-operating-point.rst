@@ -44,11 +44,16 @@ failed, timestep too small", every node NaN after the rppd segments'
 thermal nodes), so the fault's run gave no value and was not counted as
 caught. The overload bench at ff_cold, still on Newton, took 374 s.
 
-Fix: with 1 TOhm from every node to ground (``rshunt=1e12``) the same
-fallback converged on the faulted deck (128 s), on the transfer samples
-where it had failed (6 to 7 s in place of 44 to 60 s, zt_ratio equal to
-six digits) and in the start-up bench (97 s at ff_cold in place of 336 s,
-the same settle times). Each deck now carries its own option line:
+A third fix added 1 TOhm from every node to ground (``rshunt=1e12``) to
+the fallback. The model's block deck then converged at all five corners,
+with the CF fault (whose row it now catches at every corner) and without
+(the same figures within 0.15 %), and the transfer samples that had failed
+converged in 6 to 7 s with zt_ratio equal to six digits. In the next whole
+run, however, the transfer sweep failed the same way at half of the
+ss_hot samples, rshunt or not.
+
+Fix: each deck carries its own option line where it leaves ``[spice]``'s
+3000 Newton iterations with gmin and source stepping:
 
 - ac, noise, step, prbs, zero: ``noopiter gminsteps=0 srcsteps=0``, straight
   to the fallback; their runs converged so at all five corners and in the
@@ -56,11 +61,11 @@ the same settle times). Each deck now carries its own option line:
 - loop: the same at reltol=1e-3, which halves each of its 32 operating
   points' Newton iterations; its 20 printed figures agree to the last digit
   with reltol=1e-4 at tt and in an ss_cold and an ff_cold sample
-- transfer, startup and the model's block deck: the same with
-  ``rshunt=1e12``
-- overload keeps ``[spice]``'s 3000 Newton iterations and gmin and source
-  stepping: from the fallback its RANGE sweeps read an excess of 150 mV at
-  ff_cold against 0.003 mV
+- the model's block deck: the same with ``rshunt=1e12``
+- transfer, overload and start-up keep Newton, gmin and source stepping:
+  from the fallback the transfer sweep failed at some samples, the
+  overload's RANGE sweeps read an excess of 150 mV at ff_cold against
+  0.003 mV, and the start-up bench's was tried at two corners only
 
-The receiver's benches are listed longest first, so that the short
-mismatch runs fill the cores while the long nominal runs finish.
+The four configurations run at once in ``make signoff``, so that the small
+blocks' runs fill the cores that the receiver's last long runs leave idle.

@@ -28,57 +28,52 @@ runs all three extracted from their layouts.
 
 Worst of the five corners (tt; ss at 125 C and 2.7 V with wcs and with bcs
 passives; ss at -40 C and 2.7 V; ff at -40 C and 3.6 V). Mismatch rows take
-30 fixed-seed samples at every corner. Unless the Run column says
-otherwise, a figure comes from `signoff run signoff/receiver.toml`, in which
-the conveyor core is extracted from its layout and the TIA and bias are
-schematics.
+30 fixed-seed samples at every corner. The Run column names the
+configuration whose `signoff run` gave the figure, in `.ci/run` on a clean
+clone of @COMMIT@ (@CITIME@ on 8 cores). In the receiver's run all three
+blocks are extracted from their layouts.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
-| Bandwidth, 50 kOhm, lowest of dark, half and full scale | at least 40 MHz (60 stretch) | 72.9 MHz | ss_hot | receiver | extracted core; tia and bias schematic |
-| Bandwidth, 10 kOhm | at least 100 MHz | 169.9 MHz | ss_hot | receiver | extracted core; tia and bias schematic |
-| Overshoot, 50 kOhm | at most 15 % | 8.6 % | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| Overshoot, 10 kOhm | at most 15 % | 9.3 % | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| Input-referred noise, 10 Hz to 40 MHz, 50 kOhm | at most 150 nA (100 stretch) | 29.7 nA | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| Transimpedance ratio, 3 sigma of 30 samples | 4.85 to 5.15 | 4.882 to 5.107 | ss_cold | receiver | extracted core; tia and bias schematic |
-| Transimpedance, 50 kOhm | 37.5 to 62.5 kOhm | 42.1 to 52.0 kOhm | ff_cold (lowest) | receiver | extracted core; tia and bias schematic |
-| Transimpedance, 10 kOhm | 7.5 to 12.5 kOhm | 8.37 to 10.38 kOhm | ss_hot_bcs (lowest) | receiver | extracted core; tia and bias schematic |
-| Zero-light difference, 3 sigma of 30 samples | within 50 mV | -37.4 mV | ss_cold | receiver | extracted core; tia and bias schematic |
-| Supply power, worse range, dark or full scale | at most 10 mW | 6.48 mW | tt | receiver | extracted core; tia and bias schematic |
-| PRBS7 bit errors, both ranges | 0 | 0 | every corner | receiver | extracted core; tia and bias schematic |
-| TIA phase margin, 50 / 10 kOhm | at least 45 deg | 74.6 / 61.5 deg | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| Conveyor loop gain, every sample | at most 0.9 | 0.317 | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| VREF follower phase margin | at least 45 deg | 67.1 deg | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| Start-up after a 10 us ramp | at most 20 us | 15.6 us | ss_hot | receiver | extracted core; tia and bias schematic |
-| Model against transistors, 50 kOhm bandwidth | at most 15 % | 3.0 % | ss_hot | receiver | model and extracted core |
-| Model's 50 kOhm bandwidth (project row, guards the model's fault) | at least 40 MHz | 70.7 MHz | ss_hot | receiver | model |
-| Overload recovery (project row, stretch) | at most 100 ns | 17.9 ns | ss_hot | receiver | extracted core; tia and bias schematic |
-| Settling after a RANGE change (project row, stretch) | at most 200 ns | 140.3 ns | ss_hot | receiver | extracted core; tia and bias schematic |
-| OUT beyond its end values, RANGE swept (project row) | at most 10 mV | 0.008 mV | ss_hot_bcs | receiver | extracted core; tia and bias schematic |
-| M_TIA margin, 30 samples (project row) | at least 0 mV | 256 mV | ss_hot | receiver | extracted core; tia and bias schematic |
-| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 159.6 / 243.4 / 78.6 mV | ss_hot, ss_hot, ss_cold | receiver | extracted core; tia and bias schematic |
-| VREF follower margin, 30 samples (project row) | at least 0 mV | 306.1 mV | ss_hot | receiver | extracted core; tia and bias schematic |
+| Bandwidth, 50 kOhm, lowest of dark, half and full scale | at least 40 MHz (60 stretch) | 66.9 MHz | ss_hot | receiver | three blocks extracted |
+| Bandwidth, 10 kOhm | at least 100 MHz | 152.6 MHz | ss_hot | receiver | three blocks extracted |
+| Overshoot, 50 kOhm | at most 15 % | 8.0 % | ss_hot_bcs | receiver | three blocks extracted |
+| Overshoot, 10 kOhm | at most 15 % | 11.2 % | ss_hot_bcs | receiver | three blocks extracted |
+| Input-referred noise, 10 Hz to 40 MHz, 50 kOhm | at most 150 nA (100 stretch) | 29.6 nA | ss_hot_bcs | receiver | three blocks extracted |
+| Transimpedance ratio, 3 sigma of 30 samples | 4.85 to 5.15 | 4.879 to 5.116 | ss_cold (low), ss_hot_bcs (high) | receiver | three blocks extracted |
+| Transimpedance, 50 kOhm | 37.5 to 62.5 kOhm | 42.2 to 52.0 kOhm | ff_cold (lowest) | receiver | three blocks extracted |
+| Transimpedance, 10 kOhm | 7.5 to 12.5 kOhm | 8.37 to 10.36 kOhm | ss_hot_bcs (lowest) | receiver | three blocks extracted |
+| Zero-light difference, 3 sigma of 30 samples | within 50 mV | -35.3 to 31.3 mV | ss_cold | receiver | three blocks extracted |
+| Supply power, worse range, dark or full scale | at most 10 mW | 6.23 mW | tt | receiver | three blocks extracted |
+| PRBS7 bit errors, both ranges | 0 | 0 | every corner | receiver | three blocks extracted |
+| TIA phase margin, 50 / 10 kOhm | at least 45 deg | 79.3 / 63.2 deg | ss_hot_bcs | receiver | three blocks extracted |
+| Conveyor loop gain, every sample | at most 0.9 | 0.315 | ss_hot_bcs | receiver | three blocks extracted |
+| VREF follower phase margin | at least 45 deg | 73.4 deg | ss_hot_bcs | receiver | three blocks extracted |
+| Start-up after a 10 us ramp, or IREF 10 us late | at most 20 us | 10.8 us | ss_cold | receiver | three blocks extracted |
+| Model against transistors, 50 kOhm bandwidth | at most 15 % | 3.1 % | ss_hot | receiver | model and three blocks extracted |
+| Model's 50 kOhm bandwidth (project row, guards the model's fault) | at least 40 MHz | 64.8 MHz | ss_hot | receiver | model |
+| Overload recovery (project row, stretch) | at most 100 ns | 20.7 ns | ss_hot | receiver | three blocks extracted |
+| Settling after a RANGE change (project row, stretch) | at most 200 ns | 177.3 ns | ss_hot | receiver | three blocks extracted |
+| OUT beyond its end values, RANGE swept (project row) | at most 10 mV | 0.006 mV | ss_hot_bcs | receiver | three blocks extracted |
+| M_TIA margin, 30 samples (project row) | at least 0 mV | 240.0 mV | ss_hot | receiver | three blocks extracted |
+| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 166.8 / 246.2 / 78.3 mV | ss_hot, ss_hot, ss_cold | receiver | three blocks extracted |
+| VREF follower margin, 30 samples (project row) | at least 0 mV | 305.0 mV | ss_hot | receiver | three blocks extracted |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
-| Core DRC, LVS, extraction, area | pass | pass, 14,872 um2 | | core | layout |
-| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.109 % | ff_cold | tia | extracted TIA |
-| TIA DRC, LVS, extraction, area | pass | pass, 11,680 um2 | | tia | layout |
-| PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) | | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model |
+| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | @TIASPREAD@ | ff_cold | tia | extracted TIA |
+| VREF, sigma of 30 samples (project row) | at most 10 mV | 5.66 mV | ss_cold | bias | extracted bias |
+| DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 9,513 / 39,819 um2 |  | core, tia, bias | layout |
+| PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) |  | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model, fitted on the core extracted and the TIA and bias as schematics |
 
-Every row above is met. The receiver run, the core run and the TIA run each
-end in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
-
-The receiver rows above predate the drawn TIA. Since it was drawn, every
-chain bench runs the TIA extracted, and the receiver configuration has not
-been run whole again. With the TIA and the core extracted, each bench was
-run once at tt with every row met, and zt_ratio and the zero-light
-difference over their 30 samples at all five corners: 4.888 to 5.098 and
--37.9 to 33.7 mV at 3 sigma, the low ends at ss_cold. The figures are in
-the TIA part of `doc/layout.rst`. What is still open
-stands in `signoff/pending`, which CI prints. The short benches were also
-run at seven crossings of process, temperature, supply and passives
-(`doc/crossings.rst`), with no row missed. One target of the design
-review that is not a row, the 50 kOhm step's tail 20 ns after an edge,
-stays open in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+Every row above is met. The receiver, core, TIA and bias runs each end in
+SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. What is still
+open stands in `signoff/pending`, which CI prints: the 50 kOhm step's tail
+20 ns after an edge, a target of the design review that is not a row, the
+supply-rejection rows that come with the data path, and the kit deck's
+gaps that the project's own rule check covers. The short benches were run
+at seven crossings of process, temperature, supply and passives
+(`doc/crossings.rst`) and the eye records made (`doc/eyes.rst`) on the
+circuit before the TIA and bias were drawn; neither has been run again.
+The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
