@@ -87,25 +87,25 @@ Minimum and maximum are taken over the five corners of the sign-off (tt at
 over 30 fixed-seed mismatch samples at each corner. Typical is the tt
 value, or the tt mean of a mismatch row. Every figure comes from
 ``signoff run`` on the configuration named in the last column: the
-receiver's figures with the conveyor core extracted from its layout and
-the TIA and bias as schematics, the core's own row on the extracted core
-alone, and the model's figures from the Python model fed by block benches
-at the same corner. The run is ``.ci/run`` on a clean clone of commit
-f9c9355 on 2026-12-24, where ``signoff run`` ended in SIGNOFF PASS on both
+receiver's figures with all three blocks extracted from their layouts, the
+core's, TIA's and bias's own rows on each block alone, extracted, and the
+model's figures from the Python model fed by block benches at the same
+corner. The run is ``.ci/run`` on a clean clone of commit @COMMIT@ on
+2026-12-25, where ``signoff run`` ended in SIGNOFF PASS on all four
 configurations. ``doc/characteristics.py`` wrote the table below from that
-run's two ``values.csv`` files, with each row's limit read from the
+run's four ``values.csv`` files, with each row's limit read from the
 configurations. Limits marked stretch are the specification's stretch
 goals.
 
 .. include:: characteristics.inc
 
 The curves below were drawn by ``doc/plots.py`` from the bench folders of
-the same sign-off run. ``make plots`` draws them from single-corner runs of
-the same benches, and gave the same pictures byte for byte.
+the same sign-off run.
 
 The short benches were also run at seven crossings of process,
 temperature, supply and passives (see "Crossing runs"), where no row
-missed.
+missed, on the circuit before the TIA and bias were drawn; they have not
+been run again on the drawn blocks.
 
 Frequency and step response
 ---------------------------
@@ -114,18 +114,17 @@ Frequency and step response
    :width: 90%
 
    Transimpedance against frequency in the dark on both ranges, ac bench
-   at tt, ss_hot and ss_hot_bcs (extracted core; tia and bias schematic).
+   at tt, ss_hot and ss_hot_bcs (three blocks extracted).
 
 .. figure:: plot_step.png
    :width: 90%
 
    Response to a 10 MHz, 10 uA square wave with 1 ns edges on both ranges,
-   step bench at tt and ss_hot_bcs (extracted core; tia and bias
-   schematic).
+   step bench at tt and ss_hot_bcs (three blocks extracted).
 
-In the step bench of the receiver run the 50 kOhm range is within 0.06 %
-of its final level 25 ns after an edge at ss_hot and ss_hot_bcs (0.26 % at
-20 ns), and the 10 kOhm range within 0.03 % at 20 ns.
+In the step bench of the receiver run the 50 kOhm range is within 0.22 %
+of its final level 20 ns after an edge at ss_hot and 0.35 % at ss_hot_bcs,
+and the 10 kOhm range within 0.102 % (see ``signoff/pending``).
 
 Noise and DC transfer
 ---------------------
@@ -134,19 +133,20 @@ Noise and DC transfer
    :width: 90%
 
    Input-referred noise current density on the 50 kOhm range, noise bench
-   at tt and ss_hot_bcs (extracted core; tia and bias schematic).
+   at tt and ss_hot_bcs (three blocks extracted).
 
 .. figure:: plot_transfer.png
    :width: 90%
 
-   OUT against photocurrent on both ranges, transfer bench (extracted core;
-   tia and bias schematic).
+   OUT against photocurrent on both ranges, transfer bench (three blocks
+   extracted).
 
 Eye diagrams
 ------------
 
 Long records come from the model, which takes every parameter from block
-benches at the corner (see "Small-signal model of the receiver" and
+benches at the corner. These were made before the TIA and bias were drawn,
+on the conveyor core extracted and the TIA and bias as schematics (see "Small-signal model of the receiver" and
 "PRBS15 eye records"). The model's noise is added as a seeded random
 sequence shaped by its input-referred density. ``make eyes`` made the
 figures below.
@@ -165,7 +165,7 @@ figures below.
    :width: 70%
 
    PRBS15 at 100 Mb/s, 50 kOhm range, dark to 2 uA, model at ss_hot_bcs,
-   the lowest Q of the eye records (Q 19.4, 2 uA on the 50 kOhm range, from the model).
+   the lowest Q of the eye records (Q 19.4, 2 uA on the 50 kOhm range, from the model before the TIA and bias were drawn).
 
 Application notes
 -----------------
@@ -173,8 +173,9 @@ Application notes
 IREF
    The front end needs 10 uA drawn out of IREF. VREF is IREF times an
    on-chip rppd, and the standing currents are VREF over rppd, so I_S
-   follows IREF and not the sheet resistance. An IREF 20 % low still gives
-   68 MHz on the 50 kOhm range at ss_hot. When VDD is up and IREF is
+   follows IREF and not the sheet resistance. An IREF 20 % low still gave
+   68 MHz on the 50 kOhm range at ss_hot, on the circuit before the TIA
+   and bias were drawn. When VDD is up and IREF is
    absent, both conveyors rest with their gate node at VDD and draw about
    70 uA each. They reach the operating point about 5.5 us after IREF
    arrives, and the start-up row covers an IREF that comes 10 us after the
@@ -189,7 +190,7 @@ Decoupling
 RANGE switching under light
    RANGE switches the feedback leg, the standing current of both conveyors
    and the dark offset sink together, from one Schmitt trigger. OUT settles
-   within 10 mV of its new level within 140 ns of a RANGE edge under 5 uA,
+   within 10 mV of its new level within 178 ns of a RANGE edge under 5 uA,
    so RANGE should change between frames. A RANGE level held between the
    thresholds keeps the range last selected: swept rail to rail and back
    in 1 mV steps, OUT stays within 0.01 mV of the span of its two end
@@ -198,5 +199,5 @@ RANGE switching under light
 Overload
    100 uA on the 50 kOhm range, ten times full scale, drives OUT to its
    lower limit. After 200 ns of it OUT is back within 10 mV of its dark
-   level within 18 ns. Overload on the 10 kOhm range and currents well
+   level within 21 ns. Overload on the 10 kOhm range and currents well
    above 100 uA have not been run.

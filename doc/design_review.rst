@@ -211,7 +211,9 @@ each row, with all three blocks extracted, unlike the tables above.
        under them (see "Bias generator layout" in the layout notes).
      - bias:drc (the kit's deck, MIM.g included); the area that
        ``signoff run signoff/bias.toml`` reports
-     - @AREA@
+     - 39,819 um2 (179.4 um by 222.0 um), of which 33,345 um2 is MIM
+       against 40,712 um2 before; largest plate 58 um square (3,364 um2);
+       DRC clean (bias run)
    * - 19
      - VDD to OUT near 0 dB at 100 MHz on the 50 kOhm range, with the
        extracted core.

@@ -4,7 +4,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RAIL, THICKOX, TOPMETAL1, \
-    Sheet, microns, read_schematic  # noqa: E402
+    Sheet, finger_size, microns, read_schematic  # noqa: E402
 
 TOPVIA1 = (125, 0)
 MIM_LIMIT = 5625.0  # um2, MIM.g
@@ -18,11 +18,7 @@ FINGERS = {"xmi": 2, "xmi_copy": 2, "xmr": 2, "xni": 1, "xni_twenty": 20, "xmb":
 
 
 def finger(name):
-    params = SCHEMATIC[name]
-    count = int(params.get("ng", "1"))
-    if count != FINGERS[name]:
-        raise SystemExit(f"bias: {name} has ng={count} in the schematic, the layout draws {FINGERS[name]} fingers")
-    return round(microns(params["w"]) / count, 3), microns(params["l"])
+    return finger_size("bias", SCHEMATIC, FINGERS, name)
 
 
 def series(prefix, count):

@@ -4,7 +4,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RAIL, THICKOX, \
-    Sheet, microns, read_schematic  # noqa: E402
+    Sheet, finger_size, microns, read_schematic  # noqa: E402
 
 # DEVICE SIZES
 # Finger sizes are read from the schematic, so a resized device needs only a
@@ -15,11 +15,7 @@ FINGERS = {"xm1": 4, "xm2": 4, "xm3": 2, "xm4": 2, "xm5": 2, "xm_range": 8, "xm_
 
 
 def finger(name):
-    params = SCHEMATIC[name]
-    count = int(params.get("ng", "1"))
-    if count != FINGERS[name]:
-        raise SystemExit(f"ccii_core: {name} has ng={count} in the schematic, the layout draws {FINGERS[name]} fingers")
-    return round(microns(params["w"]) / count, 3), microns(params["l"])
+    return finger_size("ccii_core", SCHEMATIC, FINGERS, name)
 
 
 SCHEMATIC = read_schematic("ccii.sp", "ccii_core.sp")

@@ -50,6 +50,15 @@ def microns(value):
     return float(value[:-1]) if value.endswith("u") else float(value) * 1e6
 
 
+def finger_size(block, schematic, fingers, name):
+    """Width of one finger and length of a device, once its finger count in the schematic is the drawn one."""
+    params = schematic[name]
+    count = int(params.get("ng", "1"))
+    if count != fingers[name]:
+        raise SystemExit(f"{block}: {name} has ng={count} in the schematic, the layout draws {fingers[name]} fingers")
+    return round(microns(params["w"]) / count, 3), microns(params["l"])
+
+
 class Sheet:
     """One top cell drawn in um, with the kit's PCells placed by name."""
 

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, RAIL, THICKOX, \
-    Sheet, microns, read_schematic  # noqa: E402
+    Sheet, finger_size, microns, read_schematic  # noqa: E402
 
 # DEVICE SIZES
 # Sizes come from the schematic. A changed finger count, segment count or
@@ -17,11 +17,7 @@ FINGERS = {"xm_tia": 8, "xm8": 20, "xoff_ref": 1, "xoff_diode": 10, "xoff_a": 5,
 
 
 def finger(name):
-    params = SCHEMATIC[name]
-    count = int(params.get("ng", "1"))
-    if count != FINGERS[name]:
-        raise SystemExit(f"tia: {name} has ng={count} in the schematic, the layout draws {FINGERS[name]} fingers")
-    return round(microns(params["w"]) / count, 3), microns(params["l"])
+    return finger_size("tia", SCHEMATIC, FINGERS, name)
 
 
 TIA = finger("xm_tia")
@@ -194,6 +190,21 @@ def riser(x, low, high):
     vline(METAL3, x, low, high)
 
 
+def schmitt_half(kind, x, y, stack_size, feedback_size, rail, levels, middle, far_rail):
+    """One half of the RANGE Schmitt trigger: two stacked fingers with strips range_off, middle and the rail,
+    and the feedback device from middle to a riser towards the other row's rail."""
+    pair = Device(kind, x, y, stack_size, 2)
+    pair.down(2, rail)
+    pair.gates(0, 1, "RANGE", levels["RANGE"], contacts=[pair.strips[1]])
+    pair.rise(0, "range_off", levels["range_off"])
+    pair.inside(1, middle, 0.5)
+    feedback = Device(kind, pair.activ.right + 2.0, y, feedback_size, 1)
+    feedback.inside(0, middle, 0.5)
+    feedback.gates(0, 0, "range_off", levels["range_off"])
+    riser(feedback.strips[1], y + 0.5, far_rail + RAIL / 2)
+    return pair, feedback
+
+
 # SINK ARRAY
 # One finger a PCell, so any unit can take any place. Sources drop into the
 # rail below each row, and the gate and the drains rise to three tracks
@@ -325,18 +336,8 @@ inverter_n.gates(0, 0, "range_off", N_LEVELS["range_off"])
 inverter_n.rise(1, "RANGE_ON", N_LEVELS["RANGE_ON"])
 
 # xst_n2 and xst_n1 share st_n: strips range_off, st_n, VSS.
-x = inverter_n.activ.right + 2.0
-schmitt_n = Device("nmosHV", x, NMOS_Y, SCHMITT_N, 2)
-schmitt_n.down(2, NMOS_RAIL)
-schmitt_n.gates(0, 1, "RANGE", N_LEVELS["RANGE"], contacts=[schmitt_n.strips[1]])
-schmitt_n.rise(0, "range_off", N_LEVELS["range_off"])
-schmitt_n.inside(1, "st_n", 0.5)
-
-x = schmitt_n.activ.right + 2.0
-feedback_n = Device("nmosHV", x, NMOS_Y, FEEDBACK_N, 1)
-feedback_n.inside(0, "st_n", 0.5)
-feedback_n.gates(0, 0, "range_off", N_LEVELS["range_off"])
-riser(feedback_n.strips[1], NMOS_Y + 0.5, PMOS_RAIL + RAIL / 2)
+schmitt_n, feedback_n = schmitt_half("nmosHV", inverter_n.activ.right + 2.0, NMOS_Y, SCHMITT_N, FEEDBACK_N,
+                                     NMOS_RAIL, N_LEVELS, "st_n", PMOS_RAIL)
 
 switch = Device("nmosHV", COLUMNS["IN"] - 5.0, NMOS_Y, SWITCH, 1)
 switch.inside(0, "off_b", 2.9)
@@ -412,18 +413,8 @@ inverter_p.inside(1, "RANGE_ON", INVERTER_P[0] - 1.3)
 inverter_p.gates(0, 0, "range_off", P_LEVELS["range_off"])
 
 # xst_p2 and xst_p1 share st_p: strips range_off, st_p, VDD.
-x = inverter_p.activ.right + 2.0
-schmitt_p = Device("pmosHV", x, PMOS_Y, SCHMITT_P, 2)
-schmitt_p.down(2, PMOS_RAIL)
-schmitt_p.gates(0, 1, "RANGE", P_LEVELS["RANGE"], contacts=[schmitt_p.strips[1]])
-schmitt_p.rise(0, "range_off", P_LEVELS["range_off"])
-schmitt_p.inside(1, "st_p", 0.5)
-
-x = schmitt_p.activ.right + 2.0
-feedback_p = Device("pmosHV", x, PMOS_Y, FEEDBACK_P, 1)
-feedback_p.inside(0, "st_p", 0.5)
-feedback_p.gates(0, 0, "range_off", P_LEVELS["range_off"])
-riser(feedback_p.strips[1], PMOS_Y + 0.5, NMOS_RAIL + RAIL / 2)
+schmitt_p, feedback_p = schmitt_half("pmosHV", inverter_p.activ.right + 2.0, PMOS_Y, SCHMITT_P, FEEDBACK_P,
+                                     PMOS_RAIL, P_LEVELS, "st_p", NMOS_RAIL)
 thick_oxide([load, reference, inverter_p, schmitt_p, feedback_p])
 
 
