@@ -2,6 +2,12 @@ receiver dc transfer
 .include cells/receiver.sp
 .include benches/fixture.sp
 
+* ngspice's own 100 Newton iterations before gmin stepping, in place of the
+* 3000 of [spice]: at the cold corners Newton fails here either way, and the
+* 3000 doubled those samples' time for the same zt_ratio (see the failure
+* note "Operating point of the extracted chain").
+.option itl1=100
+
 vdd vdd 0 dc {vdd}
 * photocurrent in microamperes set by vlevel
 vlevel level 0 dc 0

@@ -557,17 +557,19 @@ shared in power between the TIA and the conveyor.
 ===========  ==========================================
 Corner       tia_ratio_spread (sigma/mean, 30 samples)
 ===========  ==========================================
-tt           0.108%
-ss_hot       0.106%
-ss_hot_bcs   0.105%
-ss_cold      0.107%
-ff_cold      0.109%
+tt           0.124%
+ss_hot       0.123%
+ss_hot_bcs   0.123%
+ss_cold      0.124%
+ff_cold      0.125%
 ===========  ==========================================
 
-These come from ``signoff run signoff/tia.toml``, which ends in SIGNOFF
-PASS, on the extracted TIA. The mean ratio of the TIA alone is 4.738 at tt
-(48.17 over 10.17 kOhm), not five, because the chain's ratio also holds the
-conveyor's gain difference between its two currents.
+These come from ``signoff run signoff/tia.toml`` in ``.ci/run``, which
+ends in SIGNOFF PASS, on the extracted TIA with M8 in twenty fingers. With
+M8 as a hundred 2 um units the same run read 0.105 to 0.109%. The mean
+ratio of the TIA alone over the 30 samples is 4.740 at tt, not five,
+because the chain's ratio also holds the conveyor's gain difference
+between its two currents.
 
 With all three blocks extracted, the two tightest rows of the receiver
 over their 30 samples read as follows in the receiver's sign-off run

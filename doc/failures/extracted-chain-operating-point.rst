@@ -67,5 +67,10 @@ Fix: each deck carries its own option line where it leaves ``[spice]``'s
   overload's RANGE sweeps read an excess of 150 mV at ff_cold against
   0.003 mV, and the start-up bench's was tried at two corners only
 
+The transfer bench goes back to ngspice's own 100 Newton iterations before
+gmin stepping: at ss_cold and ff_cold samples Newton fails either way, and
+with 3000 iterations those samples took 40 to 69 s against 20 to 24 s, with
+zt_ratio equal to six digits.
+
 The four configurations run at once in ``make signoff``, so that the small
 blocks' runs fill the cores that the receiver's last long runs leave idle.

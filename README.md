@@ -59,7 +59,7 @@ blocks are extracted from their layouts.
 | M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 166.8 / 246.2 / 78.3 mV | ss_hot, ss_hot, ss_cold | receiver | three blocks extracted |
 | VREF follower margin, 30 samples (project row) | at least 0 mV | 305.0 mV | ss_hot | receiver | three blocks extracted |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
-| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | @TIASPREAD@ | ff_cold | tia | extracted TIA |
+| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.125 % | ff_cold | tia | extracted TIA |
 | VREF, sigma of 30 samples (project row) | at most 10 mV | 5.66 mV | ss_cold | bias | extracted bias |
 | DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 9,513 / 39,819 um2 |  | core, tia, bias | layout |
 | PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) |  | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model, fitted on the core extracted and the TIA and bias as schematics |
