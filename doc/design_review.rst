@@ -233,7 +233,9 @@ each row, with all three blocks extracted, unlike the tables above.
        samples.
      - zt_ratio and zero_light_difference, 30 samples at five corners, on
        three extracted blocks; tia_ratio_spread
-     - @ZT@
+     - zt_ratio 4.879 to 5.116 at 3 sigma (ss_cold, ss_hot_bcs); zero-light
+       -35.3 to 31.3 mV (ss_cold); tia_ratio_spread at most 0.125 %
+       (ff_cold) (receiver and tia runs)
    * - 21
      - CI grew to 23 minutes with the core drawn; two more drawn blocks
        add to it.

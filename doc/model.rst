@@ -79,30 +79,30 @@ with 1 ns edges, measured by the same routine as the step bench.
 Results
 -------
 
-``signoff sim signoff/receiver.toml model --corner
-tt,ss_hot,ss_hot_bcs,ss_cold,ff_cold --samples 0``, with ccii_core and tia
-extracted and bias a schematic:
+The model bench of the receiver's sign-off run (``signoff run
+signoff/receiver.toml`` in ``.ci/run``, the run that the README's table
+names), with all three blocks extracted:
 
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 Corner      bw50 (MHz)      bw10 (MHz)      overshoot (%)         noise50 (nA)
 ----------  --------------  --------------  --------------------  --------------
 \           model   chain   model   chain   50 kOhm    10 kOhm    model   chain
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
-tt          80.37   81.82   195.29  188.59  3.75       8.99       27.21   27.62
-ss_hot      64.21   66.20   157.00  150.62  3.22       8.03       28.98   29.39
-ss_hot_bcs  79.11   79.82   185.35  177.22  6.49       11.41      29.47   29.79
-ss_cold     73.98   74.46   185.10  178.34  1.23       6.47       24.78   25.18
-ff_cold     97.11   97.89   234.18  226.35  4.28       9.88       25.55   25.87
+tt          81.17   82.81   195.78  190.98  4.03       9.40       27.16   27.49
+ss_hot      64.81   66.92   157.60  152.58  3.46       8.37       28.91   29.25
+ss_hot_bcs  79.79   80.65   185.74  179.47  6.81       11.77      29.41   29.63
+ss_cold     74.73   75.76   185.86  180.87  1.47       6.80       24.74   25.08
+ff_cold     98.01   99.13   234.48  229.04  4.65       10.36      25.52   25.76
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 
-The bandwidth error on the 50 kOhm range is 1.8% at tt, 3.0% at ss_hot,
-0.9% at ss_hot_bcs, 0.7% at ss_cold and 0.8% at ff_cold. The fitted C_RF is
-56.7 to 57.4 fF over the corners. R_TG is resolved at ss_hot (195 to 230 Ohm
-from dark to full scale); at the other corners the TG is taken as a short.
+The bandwidth error on the 50 kOhm range is 2.0% at tt, 3.1% at ss_hot,
+1.1% at ss_hot_bcs, 1.4% at ss_cold and 1.1% at ff_cold.
 The chain's overshoot comes from the step bench and is not read here, so
-the overshoot columns are the model's alone. With the TIA extracted the
-model bench takes 4 to 12 minutes a corner (its two decks on one core
-each), against about half a minute with the schematic TIA.
+the overshoot columns are the model's alone. With the three blocks
+extracted the model bench takes 2 to 4 minutes a corner (its two decks on
+one core each), its block deck's operating points going straight to
+ngspice's transient fallback (see "Operating point of the extracted
+chain").
 
 Limits of the model
 -------------------

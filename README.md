@@ -97,7 +97,7 @@ The project's tests and the whole sign-off:
 
 `make test` runs the tests of the project's scripts (pytest), the
 project's own layout rule check on every drawn block, and then `signoff run`
-on every configuration in `signoff/`. `bash .ci/run` installs what is
+on every configuration in `signoff/`, all four at once. `bash .ci/run` installs what is
 missing, runs `make test` and prints `signoff/pending`. `make blocks` runs
 the TIA and bias block benches at every corner, `make crossings` the short
 benches at the crossings, `make eyes` the model's PRBS15 eye records
