@@ -90,7 +90,7 @@ value, or the tt mean of a mismatch row. Every figure comes from
 receiver's figures with all three blocks extracted from their layouts, the
 core's, TIA's and bias's own rows on each block alone, extracted, and the
 model's figures from the Python model fed by block benches at the same
-corner. The run is ``.ci/run`` on a clean clone of commit @COMMIT@ on
+corner. The run is ``.ci/run`` on a clean clone of commit 03fb9a3 on
 2026-12-25, where ``signoff run`` ended in SIGNOFF PASS on all four
 configurations. ``doc/characteristics.py`` wrote the table below from that
 run's four ``values.csv`` files, with each row's limit read from the

@@ -246,7 +246,9 @@ each row, with all three blocks extracted, unlike the tables above.
        "Operating point of the extracted chain"). No row, corner or sample
        dropped.
      - ``.ci/run`` time on a clean clone
-     - @CI@
+     - 38.8 minutes (2325 s; the receiver's rows 1864 s, its faults 427 s,
+       the other three runs alongside) for ``.ci/run`` on a clean clone of
+       commit 03fb9a3; over two hours, unfinished, before the fixes
 
 Findings of the project's reviews
 ---------------------------------

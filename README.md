@@ -30,8 +30,8 @@ Worst of the five corners (tt; ss at 125 C and 2.7 V with wcs and with bcs
 passives; ss at -40 C and 2.7 V; ff at -40 C and 3.6 V). Mismatch rows take
 30 fixed-seed samples at every corner. The Run column names the
 configuration whose `signoff run` gave the figure, in `.ci/run` on a clean
-clone of @COMMIT@ (@CITIME@ on 8 cores). In the receiver's run all three
-blocks are extracted from their layouts.
+clone of commit 03fb9a3 (38.8 minutes on 8 cores). In the receiver's run
+all three blocks are extracted from their layouts.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
