@@ -2,9 +2,7 @@ receiver zero-light output and operating margins
 .include cells/receiver.sp
 .include benches/fixture.sp
 
-* The operating point goes straight to ngspice's transient fallback: on the
-* extracted chain Newton, gmin and source stepping spend minutes before it
-* (see the failure note "Operating point of the extracted chain").
+* straight to ngspice's transient fallback; why: [spice] in signoff/receiver.toml
 .option noopiter gminsteps=0 srcsteps=0
 
 vdd vdd 0 dc {vdd}
