@@ -6,6 +6,7 @@
 xmi IREF IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=2          ; takes IREF from the pin
 xmi_copy nref IREF VDD VDD sg13_hv_pmos w=8u l=2u ng=2
 xni nref nref VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+xcn nref VSS cap_cmim w=36.8u l=36.8u                     ; 2 pF, keeps the IREF diode's lag on VDD out of VB above 8 MHz
 xni_twenty VB nref VSS VSS sg13_hv_nmos w=80u l=2u ng=20
 xmb VB VB VDD VDD sg13_hv_pmos w=40u l=0.5u ng=20          ; twenty bias units, M8 is 100 of these
 xcb VB VDD cap_cmim w=32u l=32u                            ; 1.5 pF, with the diode keeps M8's kick out of the step tail after 30 ns

@@ -63,7 +63,14 @@ xst_nf VDD range_off st_n VSS sg13_hv_nmos w=1u l=0.45u          $ feedback, set
 xst_p1 st_p RANGE VDD VDD sg13_hv_pmos w=2u l=0.4u
 xst_p2 range_off RANGE st_p VDD sg13_hv_pmos w=2u l=0.4u
 xst_pf VSS range_off st_p VDD sg13_hv_pmos w=2u l=0.4u           $ feedback, sets the lower threshold
-xinv2_n RANGE_ON range_off VSS VSS sg13_hv_nmos w=4u l=0.45u       $ drives both RS switches too
-xinv2_p RANGE_ON range_off VDD VDD sg13_hv_pmos w=8u l=0.4u
+xinv2_n range_high range_off VSS VSS sg13_hv_nmos w=4u l=0.45u
+xinv2_p range_high range_off VDD VDD sg13_hv_pmos w=8u l=0.4u
+
+* The inverter holds RANGE_ON at VDD on the 10 kOhm range, and the RS
+* switches and the TG would pass VDD's ripple to IN. The RC is filtered to
+* VSS instead, and settles in about 15 ns with both RS switches on it.
+xr_on1 range_high range_mid VSS rppd w=1u l=19u b=0           $ 10 kOhm in two segments
+xr_on2 range_mid RANGE_ON VSS rppd w=1u l=19u b=0
+xc_on RANGE_ON VSS cap_cmim w=26u l=26u                       $ 1 pF
 
 .ends tia

@@ -58,7 +58,7 @@ if len(DAMPED) != 8:
 PLATE = square("xcv")
 if any(square(name) != PLATE for name in DAMPED):
     raise SystemExit("bias: the damped plates and xcv no longer share one size")
-ZERO_CAP, FILTER_CAP, VB_CAP = square("xcz"), square("xcls"), square("xcb")
+ZERO_CAP, FILTER_CAP, VB_CAP, NREF_CAP = square("xcz"), square("xcls"), square("xcb"), square("xcn")
 
 GAP = 0.72  # between fingers
 
@@ -282,7 +282,8 @@ track("damp", [x + R_DAMP[0] / 2], resistor_y + R_DAMP[1] + 1.3)
 # MIM PLATES
 # Each top plate leaves through TopVia1 to a Metal5 island off the MIM and
 # drops to Metal4, and each bottom plate through a Metal5 tab off its rim.
-# xcz, xcls and xcb take a strip along the bottom. xcz sits beside the
+# xcz, xcls, xcn and xcb take a strip along the bottom, xcn over the
+# NMOS mirror and the follower. xcz sits beside the
 # columns over xrz, so that the node zero, which the loop sees on the drive
 # node above 0.7 MHz, has only its own resistor under its plate. xcv and the
 # eight damped plates form a grid above. They all carry VREF on one TopMetal1
@@ -347,7 +348,11 @@ plate(x_zero, BOTTOM, ZERO_CAP)
 plate(LEFT, BOTTOM, FILTER_CAP)
 x_vb = block_right - VB_CAP
 plate(x_vb, BOTTOM, VB_CAP)
-strip_top = BOTTOM + max(ZERO_CAP, FILTER_CAP, VB_CAP)
+x_nref = LEFT + FILTER_CAP + 6.0
+plate(x_nref, BOTTOM, NREF_CAP)
+strip_top = BOTTOM + max(ZERO_CAP, FILTER_CAP, VB_CAP, NREF_CAP)
+if x_nref + NREF_CAP + 6.0 > COLUMNS["VSS"]:
+    raise SystemExit("bias: xcn no longer fits left of the columns")
 if x_zero + ZERO_CAP + 6.0 > x_vb or LEFT + FILTER_CAP + 6.0 > RIGHT - row_width(10, FOLLOWER[1]) - 1.0 - \
         row_width(4, SINK[1]):
     raise SystemExit("bias: the bottom strip no longer fits beside the follower and the columns")
@@ -371,6 +376,8 @@ box(TOPMETAL1, top_plate[0].left, top_plate[0].bottom, top_plate[-1].right, top_
 to_column("VREF_DRIVE", *island(x_zero, BOTTOM, ZERO_CAP, "left", ntaps[0] - 10.0 - BOTTOM))
 to_column("ls", *island(LEFT, BOTTOM, FILTER_CAP, "right", FILTER_CAP - 4.0))
 to_column("VSS", *tab(LEFT, BOTTOM, FILTER_CAP, "right", 6.0))
+to_column("nref", *island(x_nref, BOTTOM, NREF_CAP, "right", NREF_CAP - 4.0))
+to_column("VSS", *tab(x_nref, BOTTOM, NREF_CAP, "right", 4.0))
 riser("VB", *island(x_vb, BOTTOM, VB_CAP, "left", VB_CAP / 2 + 4.0), strip_top + 1.3)
 riser("VDD", *tab(x_vb, BOTTOM, VB_CAP, "left", VB_CAP / 2 - 4.0), strip_top + 2.1)
 to_column("VREF", *island(grid_x[0], grid_y[0], PLATE, "bottom", PLATE - 8.0))

@@ -48,12 +48,17 @@ LEG_LENGTH = microns(SCHEMATIC["xr_leg1"]["l"])
 for names, length in ((RF_NAMES, SCHEMATIC["xrf1"]["l"]), (LEG_NAMES, SCHEMATIC["xr_leg1"]["l"])):
     if any((SCHEMATIC[name]["w"], SCHEMATIC[name]["l"]) != (SCHEMATIC["xrf1"]["w"], length) for name in names):
         raise SystemExit("tia: RF and R_leg must be equal segments of one width")
-for name in ("xcf", "xc_leg", "xoff_cap"):
+for name in ("xcf", "xc_leg", "xoff_cap", "xc_on"):
     if SCHEMATIC[name]["w"] != SCHEMATIC[name]["l"]:
         raise SystemExit(f"tia: the layout draws {name} square")
 CF = microns(SCHEMATIC["xcf"]["w"])
 C_LEG = microns(SCHEMATIC["xc_leg"]["w"])
 OFFSET_CAP = microns(SCHEMATIC["xoff_cap"]["w"])
+FILTER_CAP = microns(SCHEMATIC["xc_on"]["w"])
+FILTER_NAMES = [name for name in SCHEMATIC if re.fullmatch(r"xr_on\d+", name)]
+if len(FILTER_NAMES) != 2 or len({(SCHEMATIC[name]["w"], SCHEMATIC[name]["l"]) for name in FILTER_NAMES}) != 1:
+    raise SystemExit("tia: the layout draws the RANGE_ON resistor as two equal segments")
+FILTER_SEGMENT = (microns(SCHEMATIC["xr_on1"]["w"]), microns(SCHEMATIC["xr_on1"]["l"]))
 
 # SINK ARRAY
 # Row 0 at the bottom. D is the diode, A the five units into IN, B the
@@ -89,7 +94,7 @@ box, hline, vline, via, stack, label, place, tie_rail = (sheet.box, sheet.hline,
 # M_TIA and M8 meet it. Bias and control nets run on Metal2 tracks to Metal3
 # columns at the left.
 
-FIELD = ["VB", "IREF", "RANGE", "RANGE_ON", "range_off", "off_ref", "off_b"]
+FIELD = ["VB", "IREF", "RANGE", "RANGE_ON", "range_high", "range_off", "off_ref", "off_b"]
 COLUMNS = {net: 1.0 + index for index, net in enumerate(FIELD)}
 PORTS = ["IN", "GATE", "OUT", "VB", "IREF", "RANGE", "RANGE_ON"]
 X0 = COLUMNS[FIELD[-1]] + 2.0
@@ -112,9 +117,10 @@ COLUMNS["OUT"] = RESISTOR_LEFT + (len(RESISTOR_ROW) + 2) * RESISTOR_PITCH + 0.5
 NMOS_RAIL = RESISTOR_BOTTOM + RF_LENGTH + 3.8
 NMOS_Y = NMOS_RAIL + RAIL + 1.2
 NMOS_TOP = NMOS_Y + max(TIA[0], GATE_N[0], SWITCH[0], INVERTER_N[0], SCHMITT_N[0], FEEDBACK_N[0], GATE_P[0] + 0.5)
-N_LEVELS = {"GATE": NMOS_TOP + 1.0, "RANGE": NMOS_TOP + 1.6, "range_off": NMOS_TOP + 2.2, "RANGE_ON": NMOS_TOP + 2.8}
+N_LEVELS = {"GATE": NMOS_TOP + 1.0, "RANGE": NMOS_TOP + 1.6, "range_off": NMOS_TOP + 2.2, "RANGE_ON": NMOS_TOP + 2.8,
+            "range_high": NMOS_TOP + 3.4}
 
-PMOS_RAIL = N_LEVELS["RANGE_ON"] + 1.8
+PMOS_RAIL = N_LEVELS["range_high"] + 1.8
 PMOS_Y = PMOS_RAIL + RAIL + 1.2
 PMOS_TOP = PMOS_Y + max(LOAD[0], REFERENCE[0], INVERTER_P[0], SCHMITT_P[0], FEEDBACK_P[0])
 P_LEVELS = {"IREF": PMOS_TOP + 1.0, "RANGE": PMOS_TOP + 1.6, "range_off": PMOS_TOP + 2.2}
@@ -333,7 +339,7 @@ x = X0 + 1.0
 inverter_n = Device("nmosHV", x, NMOS_Y, INVERTER_N, 1)
 inverter_n.down(0, NMOS_RAIL)
 inverter_n.gates(0, 0, "range_off", N_LEVELS["range_off"])
-inverter_n.rise(1, "RANGE_ON", N_LEVELS["RANGE_ON"])
+inverter_n.rise(1, "range_high", N_LEVELS["range_high"])
 
 # xst_n2 and xst_n1 share st_n: strips range_off, st_n, VSS.
 schmitt_n, feedback_n = schmitt_half("nmosHV", inverter_n.activ.right + 2.0, NMOS_Y, SCHMITT_N, FEEDBACK_N,
@@ -409,13 +415,46 @@ reference.gates(0, 0, "IREF", P_LEVELS["IREF"])
 x = reference.activ.right + 2.0
 inverter_p = Device("pmosHV", x, PMOS_Y, INVERTER_P, 1)
 inverter_p.down(0, PMOS_RAIL)
-inverter_p.inside(1, "RANGE_ON", INVERTER_P[0] - 1.3)
+inverter_p.inside(1, "range_high", INVERTER_P[0] - 1.3)
 inverter_p.gates(0, 0, "range_off", P_LEVELS["range_off"])
 
 # xst_p2 and xst_p1 share st_p: strips range_off, st_p, VDD.
 schmitt_p, feedback_p = schmitt_half("pmosHV", inverter_p.activ.right + 2.0, PMOS_Y, SCHMITT_P, FEEDBACK_P,
                                      PMOS_RAIL, P_LEVELS, "st_p", NMOS_RAIL)
 thick_oxide([load, reference, inverter_p, schmitt_p, feedback_p])
+
+
+# RANGE_ON FILTER
+# Left of the columns, with both resistor segments under the plate. The
+# plate's bottom (VSS) drops onto the sink array's lowest rail, which runs on
+# under it.
+filter_x = -30.0
+filter_y = 2.0
+filter_rail = (SINK_RAILS[0], SINK_RAILS[0] + RAIL)
+tie_rail(filter_x - 4.0, X0, SINK_RAILS[0])
+island = sheet.mim(filter_x, filter_y, FILTER_CAP, FILTER_CAP)
+hline(METAL4, island[0], COLUMNS["RANGE_ON"], island[1])
+via(2, COLUMNS["RANGE_ON"], island[1])
+bus["RANGE_ON"].append(island[1])
+tab_x = filter_x + FILTER_CAP / 2
+box(METAL5, tab_x - 0.6, filter_y - 0.5, tab_x + 0.6, filter_y - 2.2)
+stack(tab_x, filter_y - 1.6, 0, 4)
+
+first = filter_x + 2.0
+second = first + FILTER_SEGMENT[0] + 1.0
+resistor_y = filter_y + 2.0
+for x in (first, second):
+    place("rppd", x, resistor_y, w=f"{FILTER_SEGMENT[0]:g}u", l=f"{FILTER_SEGMENT[1]:g}u", b="0")
+bottom_bar = resistor_y - 0.28
+top_bar = resistor_y + FILTER_SEGMENT[1] + 0.28
+middle = FILTER_SEGMENT[0] / 2
+hline(METAL1, first + middle, second + middle, bottom_bar)
+for x, net, rise in ((first + middle, "range_high", 0.0), (second + middle, "RANGE_ON", 1.0)):
+    vline(METAL1, x, top_bar, top_bar + rise)
+    via(0, x, top_bar + rise)
+    hline(METAL2, x, COLUMNS[net], top_bar + rise)
+    via(1, COLUMNS[net], top_bar + rise)
+    bus[net].append(top_bar + rise)
 
 
 # TIES AND WELLS
