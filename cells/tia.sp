@@ -27,7 +27,7 @@ xrf7 rf6 rf7 VSS rppd w=1.5u l=28.81u b=0
 xrf8 rf7 rf8 VSS rppd w=1.5u l=28.81u b=0
 xrf9 rf8 rf9 VSS rppd w=1.5u l=28.81u b=0
 xrf10 rf9 IN VSS rppd w=1.5u l=28.81u b=0
-xcf OUT IN cap_cmim w=4.6u l=4.6u                          $ 32 fF, set at ss_hot_bcs against RF's spread C
+xcf OUT IN cap_cmim w=4.0u l=4.0u                          $ 25 fF, 50 kOhm bandwidth with 350 fF on OUT, overshoot at ss_hot_bcs
 
 * DARK OFFSET
 * IN gives up 5 uA on the 50 kOhm range and 24 uA on the 10 kOhm range, so
