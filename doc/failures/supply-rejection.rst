@@ -35,8 +35,9 @@ Fix
   and -22.1 dB at 100 MHz.
 - tia: the inverter now drives range_high, and RANGE_ON follows through
   10 kOhm of rppd (two segments) with 1 pF of cap_cmim to VSS. The RC settles
-  in about 15 ns, and the overload bench reads a range_settle of 155 ns at tt
-  against 200 ns.
+  in about 15 ns. The overload bench reads a range_settle of 155 ns at tt and
+  190 ns at ss_hot against 200 ns. Its value without the RC was not
+  measured, so how much of the margin the RC costs is still open.
 
 Both are drawn, DRC and LVS clean. The 10 kOhm range now meets the rows at
 every corner. VDD to OUT with the drawn filters, dark, in dB:
