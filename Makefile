@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 BLOCKS := tia_block bias_block
 DRAWN := ccii_core tia bias
 
-.PHONY: table blocks test unit rules signoff crossings eyes layout plot plots prbs-source clean
+.PHONY: table blocks datapath test unit rules signoff crossings eyes layout plot plots prbs-source nodeset clean
 
 # chain benches at the typical corner, then their rows
 table: layout
@@ -23,6 +23,21 @@ blocks: layout
 	  for corner in tt ss_hot ss_hot_bcs ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
+	done
+
+# the data path's benches that CI's time cannot hold: the transient benches
+# of rx at every corner and the threshold bench's 30 samples at every corner
+# (about four CPU-hours); each bench's runs stay in build/datapath
+DATAPATH := rxd los acquire threshold
+JOBS ?= 8
+
+datapath: layout
+	@mkdir -p build/datapath
+	@for bench in $(DATAPATH); do \
+	  samples=0; [ $$bench = threshold ] && samples=30; \
+	  signoff sim $(CONFIG) $$bench -j $(JOBS) --samples $$samples; \
+	  rm -rf build/datapath/$$bench; \
+	  cp -r build/signoff/$(basename $(notdir $(CONFIG))).sim.$$bench/spec/$$bench build/datapath/ || exit 1; \
 	done
 
 # datasheet plots from the benches' curves, one simulation at a time
@@ -78,6 +93,12 @@ crossings: layout
 
 prbs-source:
 	$(PYTHON) benches/make_prbs.py
+
+# nodesets of rx from a dark operating point at tt, after a change of the
+# data path's nodes; the operating point comes from a 40 us transient
+nodeset: layout
+	signoff sim $(CONFIG) nodeset --corner tt --samples 0
+	$(PYTHON) benches/make_nodeset.py build/signoff/$(basename $(notdir $(CONFIG))).sim.nodeset/spec/nodeset/tt/dark.ic benches/rx_nodeset.sp
 
 clean:
 	rm -rf build spec

@@ -14,7 +14,7 @@ receiver loop gains
 
 vdd vdd 0 dc {vdd}
 ipd pd 0 dc 0
-xrx pd out range iref d_main s_main d_replica s_replica d_tia s_tia d_vref s_vref
+xrx pd out range range_on iref d_main s_main d_replica s_replica d_tia s_tia d_vref s_vref
 + vdd 0 receiver_open
 
 * TIAN PROBES

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the PRBS7 light source of the prbs bench (benches/prbs_light.sp)."""
+"""Write the PRBS7 light sources of the benches (benches/prbs_light.sp, benches/prbs_long.sp)."""
 
 import os
 import sys
@@ -26,17 +26,26 @@ def pwl_points(bits):
     return points
 
 
-def main():
-    bits = prbs7(PREAMBLE + BITS)
-    lines = ["* PRBS7 LIGHT, WRITTEN BY benches/make_prbs.py",
-             f"* {PREAMBLE} bits of preamble and {BITS} bits, {BIT_NS:g} ns a bit, from {START_NS:g} ns",
-             "vlight light 0 pwl("]
+# the acquire bench's light runs through both RANGE changes
+LONG_BITS = 600
+
+
+def write_source(name, node, bits, description):
+    lines = [f"* PRBS7 LIGHT, WRITTEN BY benches/make_prbs.py",
+             f"* {description}, {BIT_NS:g} ns a bit, from {START_NS:g} ns",
+             f"v{node} {node} 0 pwl("]
     for time, level in pwl_points(bits):
         lines.append(f"+ {time:g}n {level}")
-    lines.append("+ )")
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "prbs_light.sp")
+    lines.append("+ ) td={light_delay}")
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), name)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def main():
+    write_source("prbs_light.sp", "light", prbs7(PREAMBLE + BITS),
+                 f"{PREAMBLE} bits of preamble and {BITS} bits")
+    write_source("prbs_long.sp", "light", prbs7(LONG_BITS), f"{LONG_BITS} bits")
 
 
 if __name__ == "__main__":

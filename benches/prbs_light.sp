@@ -142,4 +142,4 @@ vlight light 0 pwl(
 + 1471n 1
 + 1480n 1
 + 1481n 0
-+ )
++ ) td={light_delay}

@@ -1,5 +1,5 @@
 * RECEIVER WITH OPEN LOOPS
-.subckt receiver_open PD OUT RANGE IREF
+.subckt receiver_open PD OUT RANGE RANGE_ON IREF
 + G_DRIVE_MAIN G_SENSE_MAIN G_DRIVE_REPLICA G_SENSE_REPLICA
 + TIA_DRIVE TIA_SENSE VREF_DRIVE VREF_SENSE VDD VSS
 
@@ -13,6 +13,6 @@ xbias IREF VB VREF VREF_DRIVE VREF_SENSE VDD VSS bias
 
 * RECEIVER
 .subckt receiver PD OUT RANGE IREF VDD VSS
-xopen PD OUT RANGE IREF G_MAIN G_MAIN G_REPLICA G_REPLICA IN IN VREF_LOOP VREF_LOOP
+xopen PD OUT RANGE RANGE_ON IREF G_MAIN G_MAIN G_REPLICA G_REPLICA IN IN VREF_LOOP VREF_LOOP
 + VDD VSS receiver_open
 .ends receiver

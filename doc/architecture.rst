@@ -197,6 +197,98 @@ dark and full scale on both ranges, and pm_vref_deg is the lowest phase
 margin of the VREF follower over the same four states, in every mismatch
 sample where the row has them.
 
+Data path
+---------
+
+The data path turns OUT into a CMOS data output RXD and a loss-of-signal
+flag LOS. It reads OUT only through gates, so the front end's DC levels stay
+as they are, and it loads OUT with about 150 fF in place of the 500 fF of
+the front end's own benches.
+
+=========  ==============================================  ================================================
+Block      Ports                                           Contents
+=========  ==============================================  ================================================
+detector   OUT TOP BOTTOM ACQ IREF VDD VSS                 two one-way loops that hold the highest (TOP)
+                                                           and lowest (BOTTOM) OUT on 2 pF each, and
+                                                           45 kOhm across the holds while ACQ is high
+slicer     OUT TOP BOTTOM LOS RXD IREF VDD VSS VDDD VSSD   the 2 x 1 MOhm midpoint MID of TOP and BOTTOM,
+                                                           five differential stages from OUT against MID,
+                                                           a single-ended converter, NOR with LOS, the RXD
+                                                           driver on VDDD and VSSD, 10 pF across VDDD and
+                                                           VSSD and 5 pF across VDD and VSS
+los        TOP BOTTOM ACQ IREF LOS VDD VSS VDDD VSSD       a PMOS pair that compares TOP less BOTTOM with
+                                                           the drop of an IREF copy over rppd taps, the
+                                                           hold logic and the LOS driver on VDDD and VSSD
+acquire    RANGE_ON IREF ACQ VDD VSS                       a power-up timer and a pulse on each RANGE_ON
+                                                           edge
+rx         PD RANGE IREF OUT RXD LOS VDD VSS VDDD VSSD     the front end with RANGE_ON brought out, and
+                                                           the four blocks above
+=========  ==============================================  ================================================
+
+RXD is high for light. Every bias of the data path is a copy of the IREF
+diode, never of VB, which M8 kicks on every edge. The output stages of RXD
+and LOS run on their own pins VDDD and VSSD, so that RXD's edges (3.3 pC
+into 1 pF in about 1 ns) do not reach OUT through the front end's rails, and
+they draw that charge from 10 pF of their own.
+
+Detectors. Each detector is a PMOS pair on OUT and its hold node. The
+pair's excess current is rectified by a diode and mirrored four times into
+the hold node, so the TOP loop can only charge TOP up and the BOTTOM loop
+can only pull BOTTOM down. The offset inside each loop is that of its pair
+and mirror. The slicer's midpoint divider is the decay of both holds, about
+7 us with the holds and the midpoint's capacitors, so the droop over the
+15-bit runs of PRBS15 stays near 2 % and LOS asserts within about 20 us of
+the light stopping at full scale.
+
+Slicer. The first stage is a large PMOS pair on OUT and MID with rppd loads
+that return through one NMOS diode, which sets the common mode of the NMOS
+stages behind it. Two capacitors of 2 pF from MID to TOP and to BOTTOM hold
+MID against the pair's kick; with 0.5 pF the data's kicks lifted MID by
+about 3 mV. RXD is the NOR of the slicer's decision and LOS, so the slicer
+is squelched while LOS is high.
+
+Loss of signal. The los comparator's tail current flows through a chain of
+13 equal rppd segments between the sources of its pair, so the pair trips
+where TOP less BOTTOM equals the drop over the segments in the loop. While
+LOS is high the whole chain counts, while it is low nine segments, so the
+hysteresis is 13/9 = 1.44, and the levels follow Z_T, since both are rppd
+over an IREF copy. On the 10 kOhm range the same voltage is five times the
+light. The segments are trimmed so that LOS asserts at 1.0 uA of light at
+tt, which allows for the detectors' capture of a little less than OUT's
+swing.
+
+Acquire and LOS under ACQ. ACQ is high from power-up for about 20 us and for
+about 300 ns after each edge of RANGE_ON. While it is high the detectors'
+holds are joined through 45 kOhm, so they reacquire the new levels within
+the pulse without collapsing onto each other. While ACQ is high LOS can
+assert but cannot deassert. A power-up in the dark then leaves LOS high
+(the comparator sees no amplitude), and a RANGE change under light leaves
+it low, so it changes at most once. The plan held LOS high for the whole
+pulse instead, which would change it twice on every RANGE edge under light.
+
+Front-end changes for the data path. With the data path's load on OUT in
+place of 500 fF the TIA peaks less, so CF is 25 fF instead of 32 fF. The
+IREF copy into nref in the bias block has 2 pF to VSS, and RANGE_ON reaches
+the switches through 10 kOhm and 1 pF, because both carried VDD's ripple
+into OUT (see the failure note on supply rejection). The conveyors' own
+path from VDD into IN is not mended, so VDD still reaches OUT near 0 dB at
+100 MHz on the 50 kOhm range.
+
+Benches of rx. Every supply pin of rx is fed through 1 nH and 0.2 Ohm from
+the board, with 50 Ohm across each inductor. The transient benches start
+from a power-up (both supplies from 0 in 10 us, the light from 40 us),
+because ngspice found no operating point of the whole rx by its transient
+fallback. The AC benches take Newton's operating point from nodesets of the
+dark state at tt (``benches/rx_nodeset.sp``, written by
+``benches/make_nodeset.py``). The threshold bench drives the detector,
+slicer, los and acquire blocks alone, with OUT shaped as the TIA's (its
+dark level, 50 mV per uA through a 70 MHz pole and 300 Ohm), so that a run
+takes about 40 s and not 220 s. Even so, its 30 mismatch samples at five
+corners and the transient benches of rx at five corners take about four
+CPU-hours, which CI's budget of 45 minutes on 8 cores cannot hold, so CI
+runs the threshold bench without mismatch and ``make datapath`` runs the
+rest (see signoff/pending).
+
 Layout rules checked by the project
 -----------------------------------
 

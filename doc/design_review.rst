@@ -220,8 +220,9 @@ each row, with all three blocks extracted, unlike the tables above.
      - serious (for the data path)
      - A psrr bench on both ranges from 1 to 100 MHz and project rows on
        it, with the front end mended where they need it.
-     - not built: the data path's psrr rows, pending (psrr_rows)
-     - none yet
+     - psrr_to_30mhz and psrr_at_100mhz on rx with the package, five
+       corners (CI); both pending
+     - see finding 19 under "Review of the data path"
    * - 20
      - The two tightest rows, zt_ratio and the zero-light difference, are
        decided by the TIA's layout; a plain drawing of RF, R_leg or the
@@ -249,6 +250,145 @@ each row, with all three blocks extracted, unlike the tables above.
      - 38.8 minutes (2325 s; the receiver's rows 1864 s, its faults 427 s,
        the other three runs alongside) for ``.ci/run`` on a clean clone of
        commit 03fb9a3; over two hours, unfinished, before the fixes
+
+Review of the data path
+-----------------------
+
+Revision 3 of the plan added a data path: a peak and a bottom detector, a
+slicer with a squelched output RXD, a loss-of-signal flag LOS and an
+acquire pulse, all as schematics behind the drawn front end. Its own review
+found findings 22 to 26, which the plan answered before design. Finding 19
+came from the review before it. The design then departed from the plan in
+the places that "Data path" in the architecture notes describes, and a
+reviewer who got only the specification and that changed plan reviewed it
+again (P22 to P25). P26 came up while the blocks were designed.
+
+Figures in this section come from ``signoff sim`` runs of the data path's
+benches on this revision's cells, the front end's three blocks extracted:
+rx_ac, psrr and the threshold bench without mismatch at the five corners
+are also CI's rows; rxd, los and acquire at the five corners and the
+threshold bench's 30 samples are ``make datapath`` and not in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 12 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 19
+     - VDD to OUT near 0 dB at 100 MHz on the 50 kOhm range; a slicer that
+       follows OUT's levels slowly takes the ripple into its decision.
+     - serious (for the data path)
+     - The psrr bench on rx with the package. Three paths were found: the
+       conveyors (node D follows VDD and its current reaches IN through M4
+       and M5, while the replica's copy lags through the flip mirror), the
+       IREF copy into nref, and RANGE_ON. The last two are filtered (2 pF
+       on nref, 10 kOhm and 1 pF on RANGE_ON); the conveyors' path is not
+       mended (see "Supply rejection").
+     - psrr_to_30mhz and psrr_at_100mhz, five corners (CI), pending
+     - worst to 30 MHz -6.8 to -5.9 dB (ss_cold worst), at 100 MHz -2.5 to
+       +1.6 dB (tt worst), both ranges, with the package; the front end
+       alone with an ideal supply -9.4 to -13.9 dB and +0.6 to +2.0 dB on
+       the 50 kOhm range, the 10 kOhm range -30.7 dB or better to 30 MHz
+   * - 22
+     - A LOS window of -50 to +50 % around 1 uA lets LOS deassert above the
+       2 uA at which RXD must work, and RXD chatters after the light stops.
+     - serious
+     - Assert at 1 uA within -20 to +20 %, hysteresis 13/9 from rppd taps
+       of one chain, LOS low at 2 and 10 uA p-p, RXD squelched by LOS.
+     - los bench on rx, five corners (``make datapath``); los_assert_nominal
+       and los_hysteresis_nominal on the threshold bench (CI)
+     - LOS_FIGURES
+   * - 23
+     - Droop and a RANGE change need opposite decays: a decay slow enough
+       for 15-bit runs leaves RXD stuck for 2.3 to 10 us after a change.
+     - serious
+     - ACQ, about 300 ns on each RANGE_ON edge, joins the holds through
+       45 kOhm so they reacquire at once, and the decay keeps its droop.
+     - acquire bench on rx, five corners (``make datapath``)
+     - RANGE_FIGURES
+   * - 24
+     - Power-up in the dark: BOTTOM starts at VSS and TOP follows OUT up,
+       so LOS falls in the dark for about 10 us.
+     - serious
+     - ACQ high from power-up for about 20 us; while it is high LOS can
+       assert but not deassert.
+     - the power-up that starts every transient bench of rx, read by the
+       acquire bench (``make datapath``)
+     - POWERUP_FIGURES
+   * - 25
+     - RXD's edges (about 4 mA peak) bounce a shared supply through the
+       package and reach OUT; a data path biased from VB would kick M8.
+     - serious
+     - RXD and LOS drivers on VDDD and VSSD with 10 pF of their own, every
+       bias an IREF copy, every supply pin of the benches behind 1 nH and
+       0.2 Ohm.
+     - rxd bench on rx with the package, five corners (``make datapath``)
+     - RXD_FIGURES
+   * - 26
+     - At 60 MHz and 2 uA p-p a 10 mV threshold error alone gives 1.06 ns of
+       duty-cycle distortion.
+     - moderate
+     - Threshold error within 5 mV at 3 sigma, rx's 50 kOhm bandwidth at
+       least 70 MHz, distortion measured in every sample.
+     - rx_bw_50k (CI); threshold_error_nominal and threshold_dcd_nominal
+       (CI); the 30-sample rows (``make datapath``), pending
+     - THRESHOLD_FIGURES
+   * - P22
+     - The threshold bench read only the midpoint of TOP and BOTTOM, which
+       leaves the slicer's own offset (7.4 mV at 3 sigma on the blocks at
+       the time) out of the row.
+     - serious
+     - The bench finds the level at which RXD switches along a slow
+       triangle of light after the data, and the row judges that level
+       (see "Slicer offset and the threshold error").
+     - threshold rows
+     - as finding 26
+   * - P23
+     - The detectors' TOP less BOTTOM differs from OUT's swing by a few
+       millivolts (more at ss_hot), and the LOS levels were read by
+       dividing TOP less BOTTOM by its own value at 2 uA, which hid half of
+       that difference.
+     - serious
+     - The levels are read in light: OUT's swing per uA (between its 10th
+       and 90th percentiles) and the detectors' difference from it as an
+       offset; the deassert level is also read from the light directly.
+     - los bench and the threshold bench's LOS rows
+     - detector difference -5.8 to -0.2 mV on rx at tt and ss_hot; deassert
+       read in light and from TOP less BOTTOM within 0.1 uA (los bench, tt)
+   * - P24
+     - The psrr bench printed -1000 dB when its operating point failed, so
+       both rows passed on NaN.
+     - serious
+     - The deck fails on a value that is not finite; its operating point is
+       Newton's from the nodesets of rx.
+     - psrr rows
+     - as finding 19
+   * - P25
+     - ngspice's transient is silent, but the peak detectors rectify OUT's
+       noise (about 1.4 mV rms at 40 MHz from the noise row's 27.5 nA),
+       which by estimate adds about 5 mV to TOP less BOTTOM and moves the
+       assert level about 10 % lower.
+     - moderate
+     - Not measured; the estimate stands beside the LOS rows, whose window
+       (-20 to +20 %) the nominal levels leave room for at most corners.
+     - none (estimate)
+     - none
+   * - P26
+     - The plan held LOS high for the whole ACQ pulse, which changes it
+       twice on every RANGE edge under light, against the plan's own
+       "at most once".
+     - moderate
+     - While ACQ is high LOS can assert but not deassert (an AOI gate in
+       the los block's hold logic), and ACQ joins the holds through
+       45 kOhm instead of shorting them, so TOP less BOTTOM keeps the
+       amplitude.
+     - acquire bench's los_changes
+     - as finding 23
 
 Findings of the project's reviews
 ---------------------------------

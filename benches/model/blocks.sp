@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd}
 * Sets the DC voltages at which the blocks below are held. The chain has no
 * AC drive, so the holders pass none of its signal to the blocks.
 ipd pd 0 dc 0 ac 0
-xrx pd out range iref g_main g_main g_replica g_replica in in vref_loop vref_loop
+xrx pd out range range_on iref g_main g_main g_replica g_replica in in vref_loop vref_loop
 + vdd 0 receiver_open
 
 * CONVEYOR CORE

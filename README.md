@@ -6,22 +6,28 @@ photodiode at VREF and passes its current to a shunt-feedback TIA, so the
 TIA never sees the diode's capacitance. A replica conveyor sinks the
 conveyor's standing current at the TIA input through a wide-swing flip
 mirror, so the dark output is the same on both ranges. RANGE selects
-50 kOhm (0 to 10 uA) or 10 kOhm (0 to 50 uA). The whole chain is
-hand-written ngspice netlists of sg13_hv MOS, rppd and cap_cmim. Its three
-blocks, the conveyor core (both conveyors and the flip mirror), the TIA and
-the bias generator, are drawn by klayout.db scripts, and every chain bench
-runs all three extracted from their layouts.
+50 kOhm (0 to 10 uA) or 10 kOhm (0 to 50 uA). A data path behind the TIA
+slices OUT at the midpoint of its peak and bottom into a CMOS output RXD and
+raises LOS when the light's amplitude falls below 1 uA p-p (5 uA on the
+10 kOhm range). The whole receiver is hand-written ngspice netlists of
+sg13_hv MOS, rppd, rhigh and cap_cmim. The front end's three blocks, the
+conveyor core (both conveyors and the flip mirror), the TIA and the bias
+generator, are drawn by klayout.db scripts, and every chain bench runs all
+three extracted from their layouts; the data path is schematic so far.
 
 ```
                  VDD
                   |
-     PD o--X--[ccii main]--------+-----------[tia]------o OUT (500 fF)
+     PD o--X--[ccii main]--------+-----------[tia]------+---------------------o OUT
            |       |             |  IN      RF 50k      |
           RS      Y|             |    leg + TG (RANGE_ON)
-           |       +---VREF---+  +-- dark offset sink (IREF copy)
-          VSS              [ccii replica]--[M6/M6c, M7/M7c] sinks I_S at IN
-                                 |      \__ VC follows I_S
-     IREF o-----[bias]-----VREF, VB         RANGE o--[Schmitt]--RANGE_ON
+           |       +---VREF---+  +-- dark offset sink   +--[detector]--TOP, BOTTOM---+
+          VSS              [ccii replica]--[M6/M6c, M7/M7c]  |                       |
+                                 |      \__ VC follows I_S   +--[slicer]--MID--------+
+     IREF o-----[bias]-----VREF, VB                               |  squelch   [los]---o LOS
+                                                                  +------------------o RXD
+     RANGE o--[Schmitt]--RANGE_ON--[acquire]--ACQ to detector and los
+                      RXD and LOS drivers on VDDD, VSSD
 ```
 
 ## Results
@@ -83,7 +89,10 @@ The datasheet is `doc/datasheet.rst`.
 | OUT | out | about 0.24 V above V_GS(M_TIA) in the dark (1.29 V at tt), falling by Z_T times the photocurrent |
 | RANGE | in | CMOS level with hysteresis; low selects 50 kOhm, high 10 kOhm |
 | IREF | in | 10 uA drawn out of the pin |
+| RXD | out | CMOS data on VDDD, high for light; held low while LOS is high |
+| LOS | out | CMOS flag on VDDD, high while the light's amplitude is below the assert level |
 | VDD, VSS | supply | 2.7 to 3.6 V, -40 to 125 C |
+| VDDD, VSSD | supply | the RXD and LOS drivers, at VDD's level |
 
 ## Running it
 
