@@ -10,6 +10,8 @@ import sys
 import tomllib
 
 CHAIN = "three blocks extracted"
+RX = "rx: front end extracted, data path schematic"
+BLOCKS = "data path schematic, OUT shaped as the TIA's"
 RUNS = ("receiver", "core", "tia", "bias")                          # one signoff configuration each
 CORNERS = ("tt", "ss_hot", "ss_hot_bcs", "ss_cold", "ff_cold")   # the sign-off's five corners
 
@@ -47,6 +49,18 @@ ROWS = [
     (("tia_ratio_spread",), "TIA's own transimpedance ratio, sigma/mean", "IN from a current, 30 samples", "",
      "extracted TIA", "tia"),
     (("bias_vref_spread",), "VREF, standard deviation", "bias alone, 30 samples", "mV", "extracted bias", "bias"),
+    (("rx_bw_50k",), "rx -3 dB bandwidth, 50 kOhm", "data path on OUT, lowest of dark, half and full scale", "MHz",
+     RX, "receiver"),
+    (("psrr_to_30mhz",), "VDD to OUT, 1 to 30 MHz", "worse range, dark, package", "dB", RX, "receiver"),
+    (("psrr_at_100mhz",), "VDD to OUT, 100 MHz", "worse range, dark, package", "dB", RX, "receiver"),
+    (("rx_supply_power",), "rx supply power, VDD and VDDD", "tt, 3.3 V, RXD 1010 at 100 Mb/s into 1 pF", "mW",
+     RX, "receiver"),
+    (("threshold_error_nominal",), "RXD threshold against the eye's centre", "2 uA p-p, 50 kOhm, no mismatch", "mV",
+     BLOCKS, "receiver"),
+    (("threshold_dcd_nominal",), "RXD duty-cycle distortion", "2 uA p-p, 50 kOhm, no mismatch", "ns",
+     BLOCKS, "receiver"),
+    (("los_assert_nominal",), "LOS assert level, 50 kOhm", "light p-p, no mismatch", "uA", BLOCKS, "receiver"),
+    (("los_hysteresis_nominal",), "LOS hysteresis", "deassert over assert, no mismatch", "", BLOCKS, "receiver"),
 ]
 
 
