@@ -10,6 +10,10 @@ data path threshold, duty cycle and los levels at 2 ua on 50 kohm
 .param ramp=0 light_delay=0
 .param out_dark=1.30
 
+* a 1 TOhm shunt on every node for the slicer's idle diode nodes, on which
+* Newton cycled in two of 30 samples at tt
+.option rshunt=1e12
+
 
 * LIGHT
 * PRBS7 at 2 uA p-p for 60 bits, then a triangle from 0.8 to 1.2 uA and back

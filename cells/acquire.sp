@@ -16,8 +16,15 @@ xdet expired_n timer VDD VDD sg13_hv_pmos w=2u l=2u
 xdet_load expired_n nbias VSS VSS sg13_hv_nmos w=2u l=2u   ; 1 uA
 
 * TIMER OUTPUT
-xrun_n running expired_n VSS VSS sg13_hv_nmos w=1u l=0.45u
-xrun_p running expired_n VDD VDD sg13_hv_pmos w=2u l=0.4u
+* expired_n rises over microseconds, so a Schmitt trigger takes it. Through
+* plain inverters the chain sat in its linear region at the end of the
+* power-up, and ngspice stopped there at ff_cold.
+xtst_n1 tst_n expired_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+xtst_n2 running expired_n tst_n VSS sg13_hv_nmos w=1u l=0.45u
+xtst_nf VDD running tst_n VSS sg13_hv_nmos w=1u l=0.45u
+xtst_p1 tst_p expired_n VDD VDD sg13_hv_pmos w=2u l=0.4u
+xtst_p2 running expired_n tst_p VDD sg13_hv_pmos w=2u l=0.4u
+xtst_pf VSS running tst_p VDD sg13_hv_pmos w=2u l=0.4u
 xexp_n expired running VSS VSS sg13_hv_nmos w=1u l=0.45u
 xexp_p expired running VDD VDD sg13_hv_pmos w=2u l=0.4u
 

@@ -43,6 +43,17 @@ xs1_ra s1_p s1_cm VSS rppd w=1u l=40u b=0                               ; 10 kOh
 xs1_rb s1_n s1_cm VSS rppd w=1u l=40u b=0
 xs1_cm s1_cm s1_cm VSS VSS sg13_hv_nmos w=8u l=1u ng=2
 
+* DARK OFFSET
+* While LOS is high 5 uA is taken from stage 1's OUT side, about 17 mV at the
+* input, so the chain rests saturated in the dark instead of at its balance,
+* where its 56 dB would amplify noise and supply ripple.
+xlos_inv_n los_b LOS VSS VSS sg13_hv_nmos w=1u l=0.45u
+xlos_inv_p los_b LOS VDD VDD sg13_hv_pmos w=2u l=0.4u
+xdark_src dark_src IREF VDD VDD sg13_hv_pmos w=4u l=2u ng=1             ; 5 uA
+xdark_on dark_pull los_b dark_src VDD sg13_hv_pmos w=2u l=0.4u ng=1
+xdark_diode dark_pull dark_pull VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+xdark_sink s1_p dark_pull VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+
 * STAGE 2
 xs2_tail s2_tail bias_n VSS VSS sg13_hv_nmos w=20u l=2u ng=5           ; 50 uA
 xs2_a s2_n s1_p s2_tail VSS sg13_hv_nmos w=20u l=0.5u ng=4

@@ -57,8 +57,14 @@ OUT     out        about 0.24 V above V_GS(M_TIA) in the dark (1.29 V at
 RANGE   in         CMOS level with hysteresis; low selects 50 kOhm, high
                    10 kOhm
 IREF    in         reference current, 10 uA drawn out of the pin
+RXD     out        CMOS data on VDDD, high for light, low while LOS is high;
+                   drives 1 pF
+LOS     out        CMOS flag on VDDD, high while the light's amplitude is
+                   below the assert level; drives 1 pF
 VDD     supply     2.7 to 3.6 V
 VSS     supply     ground
+VDDD    supply     RXD and LOS drivers, at VDD's level
+VSSD    supply     ground of the RXD and LOS drivers
 ======  =========  =========================================================
 
 Operating conditions
@@ -167,6 +173,36 @@ figures below.
    PRBS15 at 100 Mb/s, 50 kOhm range, dark to 2 uA, model at ss_hot_bcs,
    the lowest Q of the eye records (Q 19.4, 2 uA on the 50 kOhm range, from the model before the TIA and bias were drawn).
 
+Data path
+---------
+
+A peak and a bottom detector hold the highest and lowest OUT, the slicer
+decides OUT against their midpoint, and LOS compares their difference with
+an rppd level over an IREF copy. ACQ, for about 20 us after power-up and
+300 ns after each RANGE edge, lets the detectors reacquire at once. The
+data path is schematic; the front end under it is extracted. Figures come
+from ``signoff sim signoff/receiver.toml`` runs on commit DATAPATH_COMMIT:
+the rows marked CI are also rows of the receiver's sign-off, the others are
+``make datapath`` and stand in ``signoff/pending``. Minimum, typical (tt)
+and maximum are over the five corners unless the conditions say otherwise.
+
+DATAPATH_TABLE
+
+.. figure:: plot_rxd_eye.png
+   :width: 80%
+
+   OUT and RXD folded over two bits, 2 uA p-p PRBS7 at 100 Mb/s on the
+   50 kOhm range, rxd bench at tt (front end extracted, data path
+   schematic), drawn by ``doc/plots_datapath.py``.
+
+.. figure:: plot_los.png
+   :width: 80%
+
+   LOS against the light's amplitude at tt: asserting as TOP less BOTTOM
+   decays after the light stops, deasserting as a 10 MHz square wave's
+   amplitude rises (los bench, front end extracted, data path schematic),
+   drawn by ``doc/plots_datapath.py``.
+
 Application notes
 -----------------
 
@@ -183,9 +219,11 @@ IREF
 
 Decoupling
    VREF carries 5 pF directly and 40 pF damped by 100 Ohm inside the IP,
-   and VB carries 1.5 pF to VDD, so neither needs a pin. The benches feed
-   VDD from an ideal source, so supply rejection has not been
-   characterised. VDD should be decoupled next to the block.
+   and VB carries 1.5 pF to VDD, so neither needs a pin. VDD reaches OUT
+   at about -6 dB up to 30 MHz and near 0 dB at 100 MHz on the 50 kOhm
+   range (psrr rows, open), so VDD must be decoupled next to the block and
+   kept apart from a laser driver's supply. The RXD and LOS drivers have
+   10 pF across VDDD and VSSD of their own.
 
 RANGE switching under light
    RANGE switches the feedback leg, the standing current of both conveyors

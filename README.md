@@ -111,7 +111,11 @@ missing, runs `make test` and prints `signoff/pending`. `make blocks` runs
 the TIA and bias block benches at every corner, `make crossings` the short
 benches at the crossings, `make eyes` the model's PRBS15 eye records
 (`doc/eyes.rst`), `make plots` the datasheet's curves from a sign-off run's
-folder, and `make plot` the layout picture.
+folder, `make plot` the layout picture, and `make datapath` the data
+path's benches that CI's time cannot hold (the rxd, los and acquire
+benches of rx at every corner and the threshold bench's 30 samples at every
+corner, about four CPU-hours); `python3 doc/plots_datapath.py` then draws
+the data path's two curves from `build/datapath`.
 
 What the project needs:
 
@@ -126,11 +130,11 @@ What the project needs:
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a block: ccii, ccii_core, tia, bias, receiver |
+| `cells/` | one subcircuit a block: ccii, ccii_core, tia, bias, receiver, and the data path's detector, slicer, los, acquire and rx |
 | `layout/` | `ccii_core.py`, `tia.py` and `bias.py` draw the core, the TIA and the bias generator into `build/gds/` with the helpers of `draw.py`, `check_rules.py` measures LU.b and the wide-line spacing, `plot_layout.py` draws the pictures |
-| `benches/` | ngspice decks, one a bench, `measure.py` (PRBS slicing, overshoot, settling, loop gain) and `crossings.py` |
+| `benches/` | ngspice decks, one a bench, `measure.py` (PRBS slicing, overshoot, settling, loop gain), `datapath.py` (the data path's figures: bit errors, edges, eye centre, duty cycle, LOS levels), `crossings.py`, the package and fixtures of rx, and `make_nodeset.py`, which writes `rx_nodeset.sp` |
 | `benches/blocks/`, `benches/core/`, `benches/tia/`, `benches/bias/` | block benches of the TIA and the bias generator for the model, and the own benches of the drawn core, TIA and bias |
 | `signoff/` | the configurations, the locked limits (a copy, never edited) and the pending list |
-| `model/` | the small-signal model of the chain (`chain.py`), its fit from the block benches (`blocks.py`), the model bench's post (`bench.py`) and the eye records (`eyes.py`) |
+| `model/` | the small-signal model of the chain (`chain.py`), its fit from the block benches (`blocks.py`), the model bench's post (`bench.py`), the eye records (`eyes.py`) and the slicer's threshold and duty cycle (`slicer.py`) |
 | `tests/` | tests of the scripts; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `doc/` | datasheet, plan, design review, model, eye records, layout, crossings, design failures, and the scripts of the datasheet's plots and table |
