@@ -245,7 +245,10 @@ that return through one NMOS diode, which sets the common mode of the NMOS
 stages behind it. Two capacitors of 2 pF from MID to TOP and to BOTTOM hold
 MID against the pair's kick; with 0.5 pF the data's kicks lifted MID by
 about 3 mV. RXD is the NOR of the slicer's decision and LOS, so the slicer
-is squelched while LOS is high.
+is squelched while LOS is high. While LOS is high 5 uA is also taken from
+stage 1's OUT side, about 17 mV at the input, so that the chain rests
+saturated at dark and does not amplify noise or supply ripple at its
+balance.
 
 Loss of signal. The los comparator's tail current flows through a chain of
 13 equal rppd segments between the sources of its pair, so the pair trips
@@ -258,7 +261,10 @@ tt, which allows for the detectors' capture of a little less than OUT's
 swing.
 
 Acquire and LOS under ACQ. ACQ is high from power-up for about 20 us and for
-about 300 ns after each edge of RANGE_ON. While it is high the detectors'
+about 300 ns after each edge of RANGE_ON. The power-up timer is a 2.2 pF
+capacitor from VDD discharged by 100 nA, read by a PMOS into a Schmitt
+trigger, and the pulse comes from RANGE_ON slewed by 5 uA on 1.1 pF against
+RANGE_ON itself. While it is high the detectors'
 holds are joined through 45 kOhm, so they reacquire the new levels within
 the pulse without collapsing onto each other. While ACQ is high LOS can
 assert but cannot deassert. A power-up in the dark then leaves LOS high
