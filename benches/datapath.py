@@ -215,7 +215,6 @@ THRESHOLD_UA = 2.0
 THRESHOLD_DARK = 620e-9
 THRESHOLD_TRIANGLE = (640e-9, 1060e-9)
 THRESHOLD_RAMP = 12e-6
-# the threshold bench drives the data path's blocks, with no power-up
 
 
 def los_crossings(time, amplitude, los, supply, dark_at, ramp_at):
@@ -271,7 +270,7 @@ def slicer_threshold(time, output, edges, window):
 def run_threshold(folder):
     path = os.path.join(folder, "threshold.txt")
     table = read_table(path)
-    time = column(table, "time", path)
+    time = column(table, "time", path) - LIGHT_DELAY
     output = column(table, "v(out)", path)
     pattern = prbs7(PRBS_PREAMBLE + PRBS_BITS)
     start = PRBS_START + THRESHOLD_FIRST_BIT * PRBS_BIT

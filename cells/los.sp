@@ -11,25 +11,28 @@ xpref pref pref VDD VDD sg13_hv_pmos w=48u l=4u ng=6          ; low overdrive fo
 xtail tail pref VDD VDD sg13_hv_pmos w=96u l=4u ng=12        ; 20 uA
 
 * LEVEL
-* The tail enters the chain at s1 (all 13 segments between the sources) while
-* LOS is high, and at t1 (eleven less two, nine) while it is low, so the
-* hysteresis is 13/9. The switches carry the tail current in series with its
-* source, so their resistance does not enter the level.
+* The tail enters the chain at s1 (all 14 segments between the sources) while
+* LOS is high, and at t1 (twelve less two, ten) while it is low, so the
+* hysteresis is 14/10. It reads 0.02 to 0.05 higher on a changing amplitude,
+* with the comparator's delay, so 1.40 sits in the middle of its window. The
+* switches carry the tail current in series with its source, so their
+* resistance does not enter the level.
 xhigh s1 gate_high tail VDD sg13_hv_pmos w=8u l=0.4u ng=2
 xlow t1 gate_low tail VDD sg13_hv_pmos w=8u l=0.4u ng=2
-xr1 s1 r1 VSS rppd w=2u l=3.65u b=0                ; 13 equal segments of 505 Ohm, trimmed for 1.0 uA at tt in light
-xr2 r1 t1 VSS rppd w=2u l=3.65u b=0
-xr3 t1 r3 VSS rppd w=2u l=3.65u b=0
-xr4 r3 r4 VSS rppd w=2u l=3.65u b=0
-xr5 r4 r5 VSS rppd w=2u l=3.65u b=0
-xr6 r5 r6 VSS rppd w=2u l=3.65u b=0
-xr7 r6 r7 VSS rppd w=2u l=3.65u b=0
-xr8 r7 r8 VSS rppd w=2u l=3.65u b=0
-xr9 r8 r9 VSS rppd w=2u l=3.65u b=0
-xr10 r9 r10 VSS rppd w=2u l=3.65u b=0
-xr11 r10 r11 VSS rppd w=2u l=3.65u b=0
-xr12 r11 r12 VSS rppd w=2u l=3.65u b=0
-xr13 r12 s2 VSS rppd w=2u l=3.65u b=0
+xr1 s1 r1 VSS rppd w=2u l=3.29u b=0                ; 14 equal segments of 455 Ohm, trimmed for 1.0 uA at tt in light
+xr2 r1 t1 VSS rppd w=2u l=3.29u b=0
+xr3 t1 r3 VSS rppd w=2u l=3.29u b=0
+xr4 r3 r4 VSS rppd w=2u l=3.29u b=0
+xr5 r4 r5 VSS rppd w=2u l=3.29u b=0
+xr6 r5 r6 VSS rppd w=2u l=3.29u b=0
+xr7 r6 r7 VSS rppd w=2u l=3.29u b=0
+xr8 r7 r8 VSS rppd w=2u l=3.29u b=0
+xr9 r8 r9 VSS rppd w=2u l=3.29u b=0
+xr10 r9 r10 VSS rppd w=2u l=3.29u b=0
+xr11 r10 r11 VSS rppd w=2u l=3.29u b=0
+xr12 r11 r12 VSS rppd w=2u l=3.29u b=0
+xr13 r12 r13 VSS rppd w=2u l=3.29u b=0
+xr14 r13 s2 VSS rppd w=2u l=3.29u b=0
 
 * COMPARATOR
 * The pair trips where both halves carry half the tail, so TOP less BOTTOM

@@ -290,8 +290,8 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        on nref, 10 kOhm and 1 pF on RANGE_ON); the conveyors' path is not
        mended (see "Supply rejection").
      - psrr_to_30mhz and psrr_at_100mhz, five corners (CI), pending
-     - worst to 30 MHz -6.8 to -5.9 dB (ss_cold worst), at 100 MHz -2.5 to
-       +1.6 dB (tt worst), both ranges, with the package; the front end
+     - worst to 30 MHz -6.8 to -5.8 dB (ss_cold worst), at 100 MHz +0.6
+       to +1.8 dB (ss_cold worst), both ranges, with the package; the front end
        alone with an ideal supply -9.4 to -13.9 dB and +0.6 to +2.0 dB on
        the 50 kOhm range, the 10 kOhm range -30.7 dB or better to 30 MHz
    * - 22
