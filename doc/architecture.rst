@@ -251,10 +251,12 @@ saturated at dark and does not amplify noise or supply ripple at its
 balance.
 
 Loss of signal. The los comparator's tail current flows through a chain of
-13 equal rppd segments between the sources of its pair, so the pair trips
+14 equal rppd segments between the sources of its pair, so the pair trips
 where TOP less BOTTOM equals the drop over the segments in the loop. While
-LOS is high the whole chain counts, while it is low nine segments, so the
-hysteresis is 13/9 = 1.44, and the levels follow Z_T, since both are rppd
+LOS is high the whole chain counts, while it is low ten segments, so the
+hysteresis is 14/10. On a changing amplitude the comparator's delay of
+about 0.1 us adds 0.01 to 0.08 to what the benches read, which puts 1.40
+inside the window of 1.4 to 1.5. The levels follow Z_T, since both are rppd
 over an IREF copy. On the 10 kOhm range the same voltage is five times the
 light. The segments are trimmed so that LOS asserts at 1.0 uA of light at
 tt, which allows for the detectors' capture of a little less than OUT's

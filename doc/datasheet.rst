@@ -181,12 +181,99 @@ decides OUT against their midpoint, and LOS compares their difference with
 an rppd level over an IREF copy. ACQ, for about 20 us after power-up and
 300 ns after each RANGE edge, lets the detectors reacquire at once. The
 data path is schematic; the front end under it is extracted. Figures come
-from ``signoff sim signoff/receiver.toml`` runs on commit DATAPATH_COMMIT:
+from ``signoff sim signoff/receiver.toml`` runs on the data path's last change:
 the rows marked CI are also rows of the receiver's sign-off, the others are
 ``make datapath`` and stand in ``signoff/pending``. Minimum, typical (tt)
 and maximum are over the five corners unless the conditions say otherwise.
 
-DATAPATH_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 8 8 8 12 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Run
+   * - rx -3 dB bandwidth, 50 kOhm
+     - data path on OUT, lowest of dark, half and full scale
+     - 71.6
+     - 88.3
+     - 104.9
+     - at least 70 MHz
+     - CI row
+   * - VDD to OUT, 1 to 30 MHz
+     - worse range, dark, package
+     - -6.8
+     - -6.3
+     - -5.8
+     - at most -20 dB (open)
+     - CI row
+   * - VDD to OUT, 100 MHz
+     - worse range, dark, package
+     - +0.6
+     - +1.2
+     - +1.8
+     - at most -10 dB (open)
+     - CI row
+   * - rx supply power, VDD and VDDD
+     - tt, 3.3 V, RXD 1010 at 100 Mb/s into 1 pF
+     -
+     - 8.12
+     -
+     - at most 10 mW
+     - CI row
+   * - RXD threshold against the eye's centre
+     - 2 uA p-p, 50 kOhm, no mismatch, mV
+     - +2.1
+     - +3.0
+     - +4.4
+     - within 5 mV
+     - CI row
+   * - RXD threshold, mean and 3 sigma
+     - 30 samples at tt, mV
+     - -7.0
+     - +2.3
+     - +11.7
+     - within 5 mV (open)
+     - make datapath
+   * - RXD duty-cycle distortion
+     - 2 uA p-p, no mismatch, ns
+     - 0.05
+     - 0.05
+     - 0.22
+     - at most 1 ns
+     - CI row
+   * - RXD duty-cycle distortion, every sample
+     - 30 samples at tt, ns
+     - 0.02
+     - 0.28 (mean)
+     - 1.02
+     - at most 1 ns (open)
+     - make datapath
+   * - LOS assert level, 50 kOhm
+     - light p-p, no mismatch, uA
+     - 0.90
+     - 1.02
+     - 1.13
+     - 0.8 to 1.2 uA
+     - CI row
+   * - LOS hysteresis
+     - deassert over assert, no mismatch
+     - 1.41
+     - 1.42
+     - 1.48
+     - 1.4 to 1.5
+     - CI row
+DATASHEET_RX_ROWS
+
+Mismatch figures come from 28 of 30 samples at tt with the LOS chain of 13
+segments that preceded the present 14 (two samples stopped at their
+operating point before the bench gained its 1 TOhm shunt); the slicer's
+dark offset, added since, is off while LOS is low. They stand in
+``signoff/pending``.
 
 .. figure:: plot_rxd_eye.png
    :width: 80%

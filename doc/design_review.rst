@@ -298,7 +298,7 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
      - A LOS window of -50 to +50 % around 1 uA lets LOS deassert above the
        2 uA at which RXD must work, and RXD chatters after the light stops.
      - serious
-     - Assert at 1 uA within -20 to +20 %, hysteresis 13/9 from rppd taps
+     - Assert at 1 uA within -20 to +20 %, hysteresis 14/10 from rppd taps
        of one chain, LOS low at 2 and 10 uA p-p, RXD squelched by LOS.
      - los bench on rx, five corners (``make datapath``); los_assert_nominal
        and los_hysteresis_nominal on the threshold bench (CI)
@@ -337,7 +337,10 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        least 70 MHz, distortion measured in every sample.
      - rx_bw_50k (CI); threshold_error_nominal and threshold_dcd_nominal
        (CI); the 30-sample rows (``make datapath``), pending
-     - THRESHOLD_FIGURES
+     - rx_bw_50k 71.6 MHz at ss_hot; threshold error without mismatch +2.1
+       to +4.4 mV, distortion at most 0.22 ns (five corners); over 28
+       samples at tt mean +2.3 mV, sigma 3.1 mV, so -7.0 to +11.7 mV at
+       3 sigma, and 1.02 ns in the worst sample: open
    * - P22
      - The threshold bench read only the midpoint of TOP and BOTTOM, which
        leaves the slicer's own offset (7.4 mV at 3 sigma on the blocks at

@@ -116,28 +116,28 @@ e over the slope, so a one's pulse widens by twice that. The sigma of the
 threshold is half of each detector's sigma, in power, with the slicer's
 own.
 
-The figures at tt, from ``signoff sim signoff/receiver.toml rx_ac`` and
-``threshold`` on this commit's cells (schematic data path, three front-end
-blocks extracted):
+The figures at tt, from ``signoff sim signoff/receiver.toml rx_ac`` (three
+front-end blocks extracted, data path schematic) and ``threshold`` (the data
+path's blocks) on the data path's last change:
 
 ==========================================  ==========  =========================
 Quantity                                    Value       Source
 ==========================================  ==========  =========================
-rx's 50 kOhm bandwidth                      92.2 MHz    rx_ac bench
-slope at 2 uA p-p (100 mV), rx's bandwidth  29.0 mV/ns  model
+rx's 50 kOhm bandwidth                      88.3 MHz    rx_ac bench
+slope at 2 uA p-p (100 mV), rx's bandwidth  27.8 mV/ns  model
 slope with the threshold bench's 70 MHz     22.0 mV/ns  model
-threshold error, no mismatch                +3.28 mV    threshold bench
-duty-cycle distortion from that error       0.30 ns     model, at 22.0 mV/ns
+threshold error, no mismatch                +3.05 mV    threshold bench
+duty-cycle distortion from that error       0.28 ns     model, at 22.0 mV/ns
 duty-cycle distortion, measured             0.05 ns     threshold bench
 ==========================================  ==========  =========================
 
-The model's 0.30 ns is the error's share alone. The bench reads less,
+The model's 0.28 ns is the error's share alone. The bench reads less,
 because the slicer answers a small overdrive faster on OUT's falling edge
 than on its rising one (2 ns against 8 ns at 0.1 mV/ns), which shortens a
 one's pulse and cancels most of the widening. The model leaves the slicer's
 delays out, so it bounds the distortion from above for a threshold above
-the centre. At the budget's 5 mV and rx's slowest corner (72.2 MHz at
-ss_hot, 22.7 mV/ns) it gives 0.44 ns against the 1 ns row.
+the centre. At the budget's 5 mV and rx's slowest corner (71.6 MHz at
+ss_hot, 22.5 mV/ns) it gives 0.44 ns against the 1 ns row.
 
 Limits of the model
 -------------------

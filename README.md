@@ -69,17 +69,34 @@ all three blocks are extracted from their layouts.
 | VREF, sigma of 30 samples (project row) | at most 10 mV | 5.66 mV | ss_cold | bias | extracted bias |
 | DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 9,513 / 39,819 um2 |  | core, tia, bias | layout |
 | PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) |  | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model, fitted on the core extracted and the TIA and bias as schematics |
+| rx -3 dB bandwidth, 50 kOhm, data path on OUT (project row) | at least 70 MHz | 71.6 MHz | ss_hot | receiver (sim) | front end extracted, data path schematic |
+| VDD to OUT, 1 to 30 MHz, both ranges, package (project row, open) | at most -20 dB | -5.8 dB | ss_cold | receiver (sim) | front end extracted, data path schematic |
+| VDD to OUT at 100 MHz (project row, open) | at most -10 dB | +1.8 dB | ss_cold | receiver (sim) | front end extracted, data path schematic |
+| rx supply power, RXD 1010 at 100 Mb/s into 1 pF (project row) | at most 10 mW | 8.12 mW | tt | receiver (sim) | front end extracted, data path schematic |
+| RXD threshold against the eye's centre, 2 uA p-p, no mismatch (project row) | within 5 mV | +2.1 to +4.4 mV | ss_hot_bcs | receiver (sim) | data path schematic |
+| RXD duty-cycle distortion, no mismatch (project row) | at most 1 ns | 0.22 ns | ff_cold | receiver (sim) | data path schematic |
+| LOS assert level, 50 kOhm, no mismatch (project row) | 0.8 to 1.2 uA | 0.90 to 1.13 uA | ss_hot_bcs, ss_cold | receiver (sim) | data path schematic |
+| LOS hysteresis, no mismatch (project row) | 1.4 to 1.5 | 1.41 to 1.48 | ss_cold, ss_hot_bcs | receiver (sim) | data path schematic |
+DATAPATH_README_ROWS
 
-Every row above is met. The receiver, core, TIA and bias runs each end in
-SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off. What is still
-open stands in `signoff/pending`, which CI prints: the 50 kOhm step's tail
-20 ns after an edge, a target of the design review that is not a row, the
-supply-rejection rows that come with the data path, and the kit deck's
-gaps that the project's own rule check covers. The short benches were run
-at seven crossings of process, temperature, supply and passives
-(`doc/crossings.rst`) and the eye records made (`doc/eyes.rst`) on the
-circuit before the TIA and bias were drawn; neither has been run again.
-The datasheet is `doc/datasheet.rst`.
+The front end's rows above come from the run of commit 03fb9a3. Since then
+CF went from 32 to 25 fF and two supply filters were added (see "Data path"
+in the architecture notes); the rows that this moves were rerun one bench
+at a time (50 kOhm bandwidth 76.1 MHz, 10 kOhm 162.4 MHz, overshoot 11.5 and
+12.9 % at ss_hot_bcs, TIA margins 70.5 and 59.6 deg), and the whole
+sign-off's figures are in the closing run's `build/signoff`. Rows marked
+(sim) come from `signoff sim` runs of the data path's benches on the data
+path's last change; the first eight are also rows of the receiver's
+sign-off, the others run by `make datapath` only, since they take about
+four CPU-hours. What is still open stands in `signoff/pending`, which CI
+prints: the supply rejection of the 50 kOhm range, the data path's rows
+outside CI, the 30-sample threshold error, the 50 kOhm step's tail, and
+the kit deck's gaps that the project's own rule check covers. Only a last
+line of SIGNOFF PASS is signed off; with the open rows the receiver's run
+ends in SIGNOFF OPEN. The short benches' runs at seven crossings of process,
+temperature, supply and passives (`doc/crossings.rst`) and the eye records
+(`doc/eyes.rst`) were made before the TIA and bias were drawn and have not
+been run again. The datasheet is `doc/datasheet.rst`.
 
 ## Pins
 
