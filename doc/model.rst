@@ -132,11 +132,10 @@ duty-cycle distortion, measured             0.05 ns     threshold bench
 ==========================================  ==========  =========================
 
 The model's 0.28 ns is the error's share alone. The bench reads less,
-because the slicer answers a small overdrive faster on OUT's falling edge
-than on its rising one (2 ns against 8 ns at 0.1 mV/ns), which shortens a
-one's pulse and cancels most of the widening. The model leaves the slicer's
-delays out, so it bounds the distortion from above for a threshold above
-the centre. At the budget's 5 mV and rx's slowest corner (71.6 MHz at
+because the slicer's delays for RXD's rising and falling edges also differ
+at the data's overdrive, and here that difference cancels most of the
+widening. The model leaves the slicer's delays out, so its figure is the
+share that a threshold error adds, not a bound on the bench's reading. At the budget's 5 mV and rx's slowest corner (71.6 MHz at
 ss_hot, 22.5 mV/ns) it gives 0.44 ns against the 1 ns row.
 
 Limits of the model
