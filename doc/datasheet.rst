@@ -267,7 +267,76 @@ and maximum are over the five corners unless the conditions say otherwise.
      - 1.48
      - 1.4 to 1.5
      - CI row
-DATASHEET_RX_ROWS
+   * - RXD bit errors, PRBS7 at 100 Mb/s
+     - 2 uA p-p on 50 kOhm, best of 20 phases
+     - 0
+     - 0
+     - 0
+     - 0
+     - make datapath
+   * - RXD edge, 10 to 90 %, into 1 pF
+     - package on every supply pin, ns
+     - 0.36
+     - 0.52
+     - 0.88
+     - at most 1.5 ns
+     - make datapath
+   * - LOS assert level, 50 kOhm
+     - light p-p on rx, uA
+     - 1.02
+     - 1.07
+     - 1.10
+     - 0.8 to 1.2 uA
+     - make datapath
+   * - LOS assert level, 10 kOhm
+     - light p-p on rx, uA
+     - 4.93
+     - 5.17
+     - 5.35
+     - 4 to 6 uA
+     - make datapath
+   * - LOS hysteresis on rx
+     - worse range
+     - 1.41
+     - 1.47
+     - 1.50
+     - 1.4 to 1.5 (1.5015 at ss_hot_bcs, 10 kOhm)
+     - make datapath
+   * - LOS assert after full scale stops
+     - us
+     - 10.1
+     - 18.3
+     - 29.1
+     - at most 100 us
+     - make datapath
+   * - LOS deassert after 2 uA (10 uA) p-p starts
+     - us
+     - 0.17
+     - 0.17
+     - 0.19
+     - at most 100 us
+     - make datapath
+   * - RXD edges once the light stops
+     - both ranges
+     - 0
+     - 0
+     - 0
+     - 0
+     - make datapath
+   * - RXD errors end after a RANGE edge
+     - 10 uA p-p, both directions, us; ss_hot and ss_hot_bcs only
+     - 0.14
+     -
+     - 0.29
+     - at most 2 us
+     - make datapath
+   * - LOS changes on a RANGE edge
+     - 10 uA p-p, both directions; ss_hot and ss_hot_bcs only
+     - 0
+     -
+     - 0
+     - at most 1
+     - make datapath
 
 Mismatch figures come from 28 of 30 samples at tt with the LOS chain of 13
 segments that preceded the present 14 (two samples stopped at their

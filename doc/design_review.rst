@@ -302,7 +302,13 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        of one chain, LOS low at 2 and 10 uA p-p, RXD squelched by LOS.
      - los bench on rx, five corners (``make datapath``); los_assert_nominal
        and los_hysteresis_nominal on the threshold bench (CI)
-     - LOS_FIGURES
+     - on rx at five corners: assert 1.02 to 1.10 uA (50 kOhm) and 4.93 to
+       5.35 uA (10 kOhm), hysteresis 1.41 to 1.50 (1.5015 on the 10 kOhm
+       range at ss_hot_bcs), LOS low at 2 and 10 uA p-p, no RXD edge after
+       the light stops; on the threshold bench without mismatch assert
+       0.90 to 1.13 uA, hysteresis 1.41 to 1.48 (CI); over 28 samples at tt
+       with the earlier chain assert 0.89 to 1.23 uA, hysteresis 1.39 to
+       1.56: open
    * - 23
      - Droop and a RANGE change need opposite decays: a decay slow enough
        for 15-bit runs leaves RXD stuck for 2.3 to 10 us after a change.
@@ -310,7 +316,11 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
      - ACQ, about 300 ns on each RANGE_ON edge, joins the holds through
        45 kOhm so they reacquire at once, and the decay keeps its droop.
      - acquire bench on rx, five corners (``make datapath``)
-     - RANGE_FIGURES
+     - LOS unchanged and RXD free of errors 0.14 to 0.29 us after each
+       RANGE edge under 10 uA p-p at ss_hot and ss_hot_bcs (0.17 us at tt
+       before the last changes); at ss_cold the run stopped at the second
+       edge (timestep too small at the package's node), and tt and ff_cold
+       were not rerun: open
    * - 24
      - Power-up in the dark: BOTTOM starts at VSS and TOP follows OUT up,
        so LOS falls in the dark for about 10 us.
@@ -319,7 +329,8 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        assert but not deassert.
      - the power-up that starts every transient bench of rx, read by the
        acquire bench (``make datapath``)
-     - POWERUP_FIGURES
+     - LOS high and no RXD edge through the ramp, ACQ released at 17.5 to
+       20.7 us (ss_hot_bcs, ss_hot; 19.6 us at tt before the last changes)
    * - 25
      - RXD's edges (about 4 mA peak) bounce a shared supply through the
        package and reach OUT; a data path biased from VB would kick M8.
@@ -328,7 +339,10 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        bias an IREF copy, every supply pin of the benches behind 1 nH and
        0.2 Ohm.
      - rxd bench on rx with the package, five corners (``make datapath``)
-     - RXD_FIGURES
+     - 2 uA p-p on 50 kOhm: 0 bit errors, RXD edges 0.36 to 0.88 ns at the
+       five corners; 10 uA on 10 kOhm and full scale at a 10 dB extinction
+       ratio on both ranges: 0 bit errors at tt and ss_hot (run before the
+       acquire timer's Schmitt trigger and the slicer's dark offset)
    * - 26
      - At 60 MHz and 2 uA p-p a 10 mV threshold error alone gives 1.06 ns of
        duty-cycle distortion.

@@ -77,7 +77,15 @@ all three blocks are extracted from their layouts.
 | RXD duty-cycle distortion, no mismatch (project row) | at most 1 ns | 0.22 ns | ff_cold | receiver (sim) | data path schematic |
 | LOS assert level, 50 kOhm, no mismatch (project row) | 0.8 to 1.2 uA | 0.90 to 1.13 uA | ss_hot_bcs, ss_cold | receiver (sim) | data path schematic |
 | LOS hysteresis, no mismatch (project row) | 1.4 to 1.5 | 1.41 to 1.48 | ss_cold, ss_hot_bcs | receiver (sim) | data path schematic |
-DATAPATH_README_ROWS
+| RXD bit errors, PRBS7, 2 uA p-p on 50 kOhm (project row, outside CI) | 0 | 0 | every corner | make datapath (sim) | front end extracted, data path schematic |
+| RXD edges into 1 pF, 10 to 90 % (project row, outside CI) | at most 1.5 ns | 0.88 ns | ss_hot | make datapath (sim) | front end extracted, data path schematic |
+| LOS assert level, 50 / 10 kOhm (project rows, outside CI) | 0.8 to 1.2 / 4 to 6 uA | 1.02 to 1.10 / 4.93 to 5.35 uA |  | make datapath (sim) | front end extracted, data path schematic |
+| LOS hysteresis, both ranges (project row, outside CI) | 1.4 to 1.5 | 1.41 to 1.50 (1.5015, missed) | ss_hot_bcs, 10 kOhm | make datapath (sim) | front end extracted, data path schematic |
+| LOS assert after full scale stops / deassert at 2 uA (project rows, outside CI) | at most 100 us | 29.1 / 0.19 us | ss_cold / ss_hot | make datapath (sim) | front end extracted, data path schematic |
+| RXD edges after the light stops; LOS high at 2 / 10 uA (project rows, outside CI) | 0; 0 | 0; 0 | every corner | make datapath (sim) | front end extracted, data path schematic |
+| Power-up in the dark, 10 us ramp: RXD edges, time LOS is low (project rows, outside CI) | 0; 0 us | 0; 0 us | ss_hot, ss_hot_bcs (ss_cold, tt, ff_cold not run) | make datapath (sim) | front end extracted, data path schematic |
+| RANGE changed under 10 uA p-p: LOS changes, RXD errors end after (project rows, outside CI) | at most 1; at most 2 us | 0; 0.29 us | ss_hot (ss_cold stopped, tt and ff_cold not run) | make datapath (sim) | front end extracted, data path schematic |
+| RXD threshold, mean and 3 sigma of 28 samples at tt (project row, outside CI) | within 5 mV | -7.0 to +11.7 mV (missed) | tt | make datapath (sim) | data path schematic |
 
 The front end's rows above come from the run of commit 03fb9a3. Since then
 CF went from 32 to 25 fF and two supply filters were added (see "Data path"
