@@ -48,7 +48,7 @@ foreach light 0 5u
     set step = $&step
     dc vsweep $from $to $step
     let out_dc = v(out)
-    let on = v(xrx.xopen.range_on)
+    let on = v(xrx.range_on)
     let swept = v(range)
     let ends = vector(2)
     let ends[0] = out_dc[0]
