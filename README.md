@@ -67,7 +67,7 @@ all three blocks are extracted from their layouts.
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
 | TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.125 % | ff_cold | tia | extracted TIA |
 | VREF, sigma of 30 samples (project row) | at most 10 mV | 5.66 mV | ss_cold | bias | extracted bias |
-| DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 9,513 / 39,819 um2 |  | core, tia, bias | layout |
+| DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 13,272 / 39,819 um2 (the TIA with its RANGE_ON filter, run of 8fdf20e) |  | core, tia, bias | layout |
 | PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) |  | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model, fitted on the core extracted and the TIA and bias as schematics |
 | rx -3 dB bandwidth, 50 kOhm, data path on OUT (project row) | at least 70 MHz | 71.6 MHz | ss_hot | receiver (sim) | front end extracted, data path schematic |
 | VDD to OUT, 1 to 30 MHz, both ranges, package (project row, open) | at most -20 dB | -5.8 dB | ss_cold | receiver (sim) | front end extracted, data path schematic |
@@ -89,10 +89,14 @@ all three blocks are extracted from their layouts.
 
 The front end's rows above come from the run of commit 03fb9a3. Since then
 CF went from 32 to 25 fF and two supply filters were added (see "Data path"
-in the architecture notes); the rows that this moves were rerun one bench
-at a time (50 kOhm bandwidth 76.1 MHz, 10 kOhm 162.4 MHz, overshoot 11.5 and
-12.9 % at ss_hot_bcs, TIA margins 70.5 and 59.6 deg), and the whole
-sign-off's figures are in the closing run's `build/signoff`. Rows marked
+in the architecture notes). `.ci/run` on a clean clone of commit 8fdf20e
+(38.7 minutes on 8 cores) met every locked row again on the three extracted
+blocks: 50 kOhm bandwidth 76.1 MHz and 10 kOhm 162.4 MHz (ss_hot),
+overshoot 11.5 and 12.9 % (ss_hot_bcs), noise 29.2 nA, zt_ratio 4.8915 at
+3 sigma (ss_cold), zero-light -37.4 to 33.7 mV, TIA margins 70.5 and
+59.6 deg, start-up 10.7 us and model agreement 2.05 %. That run's receiver
+ended in SIGNOFF FAIL on a stale probe in the overload bench and two fault
+patches that no longer applied, all mended since. Rows marked
 (sim) come from `signoff sim` runs of the data path's benches on the data
 path's last change; the first eight are also rows of the receiver's
 sign-off, the others run by `make datapath` only, since they take about
