@@ -421,8 +421,9 @@ The TIA (``tia``: M_TIA and M8, RF and the 10 kOhm leg with CF and C_leg,
 the dark-offset sink and its 2.4 pF capacitor, the TG and the RANGE decoder)
 is drawn by ``layout/tia.py`` in the same way as the core, from the kit's
 PCells. ``make layout`` writes ``build/gds/tia.gds`` with the top cell
-``tia``. The TIA measures 93.0 um by 102.3 um (9,513 um2, the area that
-``signoff run signoff/tia.toml`` reports).
+``tia``. The TIA measured 93.0 um by 102.3 um (9,513 um2) before RANGE_ON
+got its 10 kOhm and 1 pF filter; with it, ``signoff run signoff/tia.toml``
+reports 13,272 um2 (run of commit 8fdf20e).
 
 The script reads every size from ``cells/tia.sp``. It stops with a message
 when a finger count, the number of RF or leg segments or the number of sink
