@@ -481,15 +481,19 @@ def run_rx_power(folder):
     print(f"power_mw = {(powers['vdd'] + powers['vddd']) * 1e3:.3f}")
 
 
+RUNS = {"rxd": run_rxd, "threshold": run_threshold, "los": run_los, "acquire": run_acquire,
+        "rx_power": run_rx_power}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a data-path bench from its wrdata files")
-    parser.add_argument("bench", choices=["rxd", "threshold", "los", "acquire", "rx_power"])
+    parser.add_argument("bench", choices=list(RUNS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     arguments = parser.parse_args(argv)
     if not arguments.folder:
         parser.error("no folder: set SIGNOFF_DIR or give --folder")
     try:
-        {"rxd": run_rxd, "threshold": run_threshold, "los": run_los, "acquire": run_acquire, "rx_power": run_rx_power}[arguments.bench](arguments.folder)
+        RUNS[arguments.bench](arguments.folder)
     except MeasureError as error:
         print(f"datapath.py: {error}", file=sys.stderr)
         return 1

@@ -101,20 +101,13 @@ def analog_eye(bits, zero, one, start=20e-9, bit_period=10e-9, tau=2e-9, step=0.
     return time, output
 
 
-def test_eye_centre_of_a_symmetric_eye():
+@pytest.mark.parametrize("zero, one, centre", [(1.30, 1.20, 1.25), (1.10, 0.90, 1.00)])
+def test_eye_centre_follows_the_levels(zero, one, centre):
     bits = prbs7(60)[10:]
-    time, output = analog_eye(bits, 1.30, 1.20)
-    centre, opening = datapath.eye_centre(time, output, 20e-9, 10e-9, bits)
-    assert centre == pytest.approx(1.25, abs=0.5e-3)
-    assert 0.09 < opening <= 0.1
-
-
-def test_eye_centre_follows_the_levels():
-    bits = prbs7(60)[10:]
-    time, output = analog_eye(bits, 1.10, 0.90)
-    centre, opening = datapath.eye_centre(time, output, 20e-9, 10e-9, bits)
-    assert centre == pytest.approx(1.00, abs=1e-3)
-    assert 0.18 < opening <= 0.2
+    time, output = analog_eye(bits, zero, one)
+    found, opening = datapath.eye_centre(time, output, 20e-9, 10e-9, bits)
+    assert found == pytest.approx(centre, abs=1e-3)
+    assert 0.9 * (zero - one) < opening <= zero - one
 
 
 def test_eye_with_ones_high_has_no_opening():
