@@ -24,7 +24,7 @@ for 0 to 10 uA or 10 kOhm for 0 to 50 uA.
 
 All three blocks are drawn, each as one matched layout: the conveyor core
 (both conveyors, the flip mirror and its cascode bias, 109.9 um by
-135.4 um), the TIA (93.0 um by 102.3 um) and the bias generator with its
+135.4 um), the TIA (129.0 um by 102.9 um) and the bias generator with its
 VREF decoupling (179.4 um by 222.0 um, nearly all of it MIM plates over the
 block's own devices). Every figure of the chain below comes from the three
 blocks extracted from these layouts.
@@ -92,16 +92,19 @@ Minimum and maximum are taken over the five corners of the sign-off (tt at
 -40 C and 2.7 V; ff at -40 C and 3.6 V) and, where the conditions say so,
 over 30 fixed-seed mismatch samples at each corner. Typical is the tt
 value, or the tt mean of a mismatch row. Every figure comes from
-``signoff run`` on the configuration named in the last column: the
-receiver's figures with all three blocks extracted from their layouts, the
-core's, TIA's and bias's own rows on each block alone, extracted, and the
-model's figures from the Python model fed by block benches at the same
-corner. The run is ``.ci/run`` on a clean clone of commit 03fb9a3 on
-2026-12-25, where ``signoff run`` ended in SIGNOFF PASS on all four
-configurations. ``doc/characteristics.py`` wrote the table below from that
-run's four ``values.csv`` files, with each row's limit read from the
-configurations. Limits marked stretch are the specification's stretch
-goals.
+``signoff run`` on the configuration named in the last column. The
+receiver's front-end rows are taken with all three blocks extracted from
+their layouts, its rx rows with the data path as schematic behind them, and
+its threshold rows on the data path's blocks alone. The core's, TIA's and
+bias's own rows are taken on each block alone, extracted, and the model's
+figures come from the Python model fed by block benches at the same corner.
+The run is ``.ci/run`` on a clean clone of commit b2bf2e9 on 2026-12-25.
+There ``signoff run`` ended in SIGNOFF PASS on the core, TIA and bias and
+in SIGNOFF OPEN on the receiver, whose two VDD to OUT rows miss their
+limits and stand in ``signoff/pending``. ``doc/characteristics.py`` wrote
+the table below from that run's four ``values.csv`` files, with each row's
+limit read from the configurations. Limits marked stretch are the
+specification's stretch goals.
 
 .. include:: characteristics.inc
 
@@ -128,9 +131,9 @@ Frequency and step response
    Response to a 10 MHz, 10 uA square wave with 1 ns edges on both ranges,
    step bench at tt and ss_hot_bcs (three blocks extracted).
 
-In the step bench of the receiver run the 50 kOhm range is within 0.22 %
-of its final level 20 ns after an edge at ss_hot and 0.35 % at ss_hot_bcs,
-and the 10 kOhm range within 0.102 % (see ``signoff/pending``).
+In the step bench of the same run the 50 kOhm range is within 0.42 % of
+its final level 20 ns after an edge at ss_hot and 0.30 % at ss_hot_bcs, and
+the 10 kOhm range within 0.100 % at every corner (see ``signoff/pending``).
 
 Noise and DC transfer
 ---------------------
@@ -180,15 +183,17 @@ A peak and a bottom detector hold the highest and lowest OUT, the slicer
 decides OUT against their midpoint, and LOS compares their difference with
 an rppd level over an IREF copy. ACQ, for about 20 us after power-up and
 300 ns after each RANGE edge, lets the detectors reacquire at once. The
-data path is schematic; the front end under it is extracted. Figures come
-from ``signoff sim signoff/receiver.toml`` runs on the data path's last change:
-the rows marked CI are also rows of the receiver's sign-off, the others are
-``make datapath`` and stand in ``signoff/pending``. Minimum, typical (tt)
-and maximum are over the five corners unless the conditions say otherwise.
+data path is schematic; the front end under it is extracted. The data
+path's rows that CI runs are in the table of electrical characteristics
+above. The rows below are those of ``make datapath``, which CI's time
+cannot hold, from ``signoff sim signoff/receiver.toml`` runs on the data
+path's last change; they stand in ``signoff/pending``. Minimum, typical
+(tt) and maximum are over the five corners unless the conditions say
+otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 24 8 8 8 12 14
+   :widths: 30 28 9 9 9 15
 
    * - Parameter
      - Conditions
@@ -196,153 +201,83 @@ and maximum are over the five corners unless the conditions say otherwise.
      - Typ
      - Max
      - Limit
-     - Run
-   * - rx -3 dB bandwidth, 50 kOhm
-     - data path on OUT, lowest of dark, half and full scale
-     - 71.6
-     - 88.3
-     - 104.9
-     - at least 70 MHz
-     - CI row
-   * - VDD to OUT, 1 to 30 MHz
-     - worse range, dark, package
-     - -6.8
-     - -6.3
-     - -5.8
-     - at most -20 dB (open)
-     - CI row
-   * - VDD to OUT, 100 MHz
-     - worse range, dark, package
-     - +0.6
-     - +1.2
-     - +1.8
-     - at most -10 dB (open)
-     - CI row
-   * - rx supply power, VDD and VDDD
-     - tt, 3.3 V, RXD 1010 at 100 Mb/s into 1 pF
-     -
-     - 8.12
-     -
-     - at most 10 mW
-     - CI row
-   * - RXD threshold against the eye's centre
-     - 2 uA p-p, 50 kOhm, no mismatch, mV
-     - +2.1
-     - +3.0
-     - +4.4
-     - within 5 mV
-     - CI row
    * - RXD threshold, mean and 3 sigma
      - 30 samples at tt, mV
      - -7.0
      - +2.3
      - +11.7
      - within 5 mV (open)
-     - make datapath
-   * - RXD duty-cycle distortion
-     - 2 uA p-p, no mismatch, ns
-     - 0.05
-     - 0.05
-     - 0.22
-     - at most 1 ns
-     - CI row
    * - RXD duty-cycle distortion, every sample
      - 30 samples at tt, ns
      - 0.02
      - 0.28 (mean)
      - 1.02
      - at most 1 ns (open)
-     - make datapath
-   * - LOS assert level, 50 kOhm
-     - light p-p, no mismatch, uA
-     - 0.90
-     - 1.02
-     - 1.13
-     - 0.8 to 1.2 uA
-     - CI row
-   * - LOS hysteresis
-     - deassert over assert, no mismatch
-     - 1.41
-     - 1.42
-     - 1.48
-     - 1.4 to 1.5
-     - CI row
    * - RXD bit errors, PRBS7 at 100 Mb/s
      - 2 uA p-p on 50 kOhm, best of 20 phases
      - 0
      - 0
      - 0
      - 0
-     - make datapath
    * - RXD edge, 10 to 90 %, into 1 pF
      - package on every supply pin, ns
      - 0.36
      - 0.52
      - 0.88
      - at most 1.5 ns
-     - make datapath
    * - LOS assert level, 50 kOhm
      - light p-p on rx, uA
      - 1.02
      - 1.07
      - 1.10
      - 0.8 to 1.2 uA
-     - make datapath
    * - LOS assert level, 10 kOhm
      - light p-p on rx, uA
      - 4.93
      - 5.17
      - 5.35
      - 4 to 6 uA
-     - make datapath
    * - LOS hysteresis on rx
      - worse range
      - 1.41
      - 1.47
      - 1.50
      - 1.4 to 1.5 (1.5015 at ss_hot_bcs, 10 kOhm)
-     - make datapath
    * - LOS assert after full scale stops
      - us
      - 10.1
      - 18.3
      - 29.1
      - at most 100 us
-     - make datapath
    * - LOS deassert after 2 uA (10 uA) p-p starts
      - us
      - 0.17
      - 0.17
      - 0.19
      - at most 100 us
-     - make datapath
    * - RXD edges once the light stops
      - both ranges
      - 0
      - 0
      - 0
      - 0
-     - make datapath
    * - RXD errors end after a RANGE edge
      - 10 uA p-p, both directions, us; ss_hot and ss_hot_bcs only
      - 0.14
      -
      - 0.29
      - at most 2 us
-     - make datapath
    * - LOS changes on a RANGE edge
      - 10 uA p-p, both directions; ss_hot and ss_hot_bcs only
      - 0
      -
      - 0
      - at most 1
-     - make datapath
 
 Mismatch figures come from 28 of 30 samples at tt with the LOS chain of 13
 segments that preceded the present 14 (two samples stopped at their
 operating point before the bench gained its 1 TOhm shunt); the slicer's
-dark offset, added since, is off while LOS is low. They stand in
-``signoff/pending``.
+dark offset, added since, is off while LOS is low.
 
 .. figure:: plot_rxd_eye.png
    :width: 80%
@@ -376,15 +311,15 @@ IREF
 Decoupling
    VREF carries 5 pF directly and 40 pF damped by 100 Ohm inside the IP,
    and VB carries 1.5 pF to VDD, so neither needs a pin. VDD reaches OUT
-   at about -6 dB up to 30 MHz and near 0 dB at 100 MHz on the 50 kOhm
-   range (psrr rows, open), so VDD must be decoupled next to the block and
-   kept apart from a laser driver's supply. The RXD and LOS drivers have
-   10 pF across VDDD and VSSD of their own.
+   at up to -5.8 dB from 1 to 30 MHz and up to +1.8 dB at 100 MHz on the
+   50 kOhm range (psrr rows, open), so VDD must be decoupled next to the
+   block and kept apart from a laser driver's supply. The RXD and LOS
+   drivers have 10 pF across VDDD and VSSD of their own.
 
 RANGE switching under light
    RANGE switches the feedback leg, the standing current of both conveyors
    and the dark offset sink together, from one Schmitt trigger. OUT settles
-   within 10 mV of its new level within 178 ns of a RANGE edge under 5 uA,
+   within 10 mV of its new level within 191 ns of a RANGE edge under 5 uA,
    so RANGE should change between frames. A RANGE level held between the
    thresholds keeps the range last selected: swept rail to rail and back
    in 1 mV steps, OUT stays within 0.01 mV of the span of its two end
@@ -393,5 +328,5 @@ RANGE switching under light
 Overload
    100 uA on the 50 kOhm range, ten times full scale, drives OUT to its
    lower limit. After 200 ns of it OUT is back within 10 mV of its dark
-   level within 21 ns. Overload on the 10 kOhm range and currents well
+   level within 22 ns. Overload on the 10 kOhm range and currents well
    above 100 uA have not been run.

@@ -211,9 +211,9 @@ each row, with all three blocks extracted, unlike the tables above.
        under them (see "Bias generator layout" in the layout notes).
      - bias:drc (the kit's deck, MIM.g included); the area that
        ``signoff run signoff/bias.toml`` reports
-     - 39,819 um2 (179.4 um by 222.0 um), of which 33,345 um2 is MIM
-       against 40,712 um2 before; largest plate 58 um square (3,364 um2);
-       DRC clean (bias run)
+     - 39,819 um2 (179.4 um by 222.0 um), of which 34,699 um2 is MIM
+       (with the 2 pF on nref) against 40,712 um2 before; largest plate
+       58 um square (3,364 um2); DRC clean (bias run)
    * - 19
      - VDD to OUT near 0 dB at 100 MHz on the 50 kOhm range, with the
        extracted core.
@@ -234,9 +234,9 @@ each row, with all three blocks extracted, unlike the tables above.
        samples.
      - zt_ratio and zero_light_difference, 30 samples at five corners, on
        three extracted blocks; tia_ratio_spread
-     - zt_ratio 4.879 to 5.116 at 3 sigma (ss_cold, ss_hot_bcs); zero-light
-       -35.3 to 31.3 mV (ss_cold); tia_ratio_spread at most 0.125 %
-       (ff_cold) (receiver and tia runs)
+     - zt_ratio 4.892 to 5.107 at 3 sigma (ss_cold, ss_hot_bcs); zero-light
+       -37.4 to 33.7 mV (ss_cold); tia_ratio_spread at most 0.121 %
+       (ff_cold) (receiver and tia runs of commit b2bf2e9)
    * - 21
      - CI grew to 23 minutes with the core drawn; two more drawn blocks
        add to it.
@@ -247,9 +247,11 @@ each row, with all three blocks extracted, unlike the tables above.
        "Operating point of the extracted chain"). No row, corner or sample
        dropped.
      - ``.ci/run`` time on a clean clone
-     - 38.8 minutes (2325 s; the receiver's rows 1864 s, its faults 427 s,
-       the other three runs alongside) for ``.ci/run`` on a clean clone of
-       commit 03fb9a3; over two hours, unfinished, before the fixes
+     - 58.3 minutes (3495 s; the receiver's rows 2450 s with the data
+       path's rows in CI, its faults 989 s, the other three runs alongside)
+       for ``.ci/run`` on a clean clone of commit b2bf2e9, against the
+       specification's aim of 30 minutes; over two hours, unfinished,
+       before the fixes
 
 Review of the data path
 -----------------------
@@ -406,6 +408,13 @@ threshold bench's 30 samples are ``make datapath`` and not in CI.
        amplitude.
      - acquire bench's los_changes
      - as finding 23
+   * - P27
+     - The datasheet's table and curves and the README's front-end rows
+       still showed the TIA with CF 32 fF after CF went to 25 fF.
+     - minor
+     - Written again from one whole run of the shipped netlist.
+     - doc/characteristics.py, doc/plots.py
+     - run of commit b2bf2e9
 
 Findings of the project's reviews
 ---------------------------------

@@ -210,7 +210,7 @@ or when a plate is no longer square or exceeds the kit's largest MIM device
 written in the script itself, because ``layout/draw.py`` has no row helper.
 
 The block measures 179.4 um by 222.0 um (39,819 um2, the area that
-``signoff run signoff/bias.toml`` reports). Of that, 33,345 um2 is MIM.
+``signoff run signoff/bias.toml`` reports). Of that, 34,699 um2 is MIM.
 The schematic before the layout carried 40,712 um2 of MIM, five of its
 plates 82 um square and above MIM.g.
 
@@ -284,20 +284,21 @@ bias_block bench and the chain's benches on the extracted bias (see the
 failure notes "Damped VREF decoupling cut too far" and "VREF follower
 margin after extraction").
 
-==========  ===============  ==========  =======  ==========================================================
-Capacitor   Nets             Plates      Value    Need
-==========  ===============  ==========  =======  ==========================================================
-xcv         VREF, VSS        1 x 58 um   5.0 pF   VREF below 35 Ohm at 1 GHz, where the conveyors' Y sees it
-xcd1..xcd8  VREF, damp       8 x 58 um   40.4 pF  with 100 Ohm, the follower's margin and VREF's impedance
-                                                  peak; 30 pF raised the 10 kOhm overshoot at ss_hot_bcs by
-                                                  0.1 point
-xcz         VREF_DRIVE,      1 x 37 um   2.0 pF   with xrz, the drive node's zero at 0.7 MHz; half of it
-            zero                                  costs 1 deg of margin, 4 pF loses 2 deg to its own plate
-xcls        ls, VSS          1 x 26 um   1.0 pF   R_REF and its mirror filtered near 2.5 MHz, 3 nA of VREF
-                                                  noise at the input; 2.5 pF costs 5 deg of margin
-xcb         VB, VDD          1 x 32 um   1.5 pF   with the 200 uA diode, M8's kick on VB gone from the step
-                                                  tail 30 ns after an edge
-==========  ===============  ==========  =======  ==========================================================
+==========  ===============  ===========  =======  ==========================================================
+Capacitor   Nets             Plates       Value    Need
+==========  ===============  ===========  =======  ==========================================================
+xcv         VREF, VSS        1 x 58 um    5.0 pF   VREF below 35 Ohm at 1 GHz, where the conveyors' Y sees it
+xcd1..xcd8  VREF, damp       8 x 58 um    40.4 pF  with 100 Ohm, the follower's margin and VREF's impedance
+                                                   peak; 30 pF raised the 10 kOhm overshoot at ss_hot_bcs by
+                                                   0.1 point
+xcz         VREF_DRIVE,      1 x 37 um    2.0 pF   with xrz, the drive node's zero at 0.7 MHz; half of it
+            zero                                   costs 1 deg of margin, 4 pF loses 2 deg to its own plate
+xcls        ls, VSS          1 x 26 um    1.0 pF   R_REF and its mirror filtered near 2.5 MHz, 3 nA of VREF
+                                                   noise at the input; 2.5 pF costs 5 deg of margin
+xcb         VB, VDD          1 x 32 um    1.5 pF   with the 200 uA diode, M8's kick on VB gone from the step
+                                                   tail 30 ns after an edge
+xcn         nref, VSS        1 x 36.8 um  2.0 pF   the IREF diode's lag on VDD kept out of VB above 8 MHz
+==========  ===============  ===========  =======  ==========================================================
 
 Against the schematic before the layout, xcls fell from 10 pF to 1 pF and
 xcz from 4 pF to 2 pF, and the damped 40 pF is split into eight plates in
@@ -338,8 +339,9 @@ VSS                Metal1     bottom substrate tie rail
 Verification
 ------------
 
-``signoff run signoff/bias.toml -j 2`` ends in SIGNOFF PASS: DRC (the kit's
-deck), LVS, the extraction (738 fF of wiring) and the bias's own row,
+``signoff run signoff/bias.toml``, in ``.ci/run`` on a clean clone of
+commit b2bf2e9, ends in SIGNOFF PASS: DRC (the kit's deck), LVS, the
+extraction (764 fF of wiring) and the bias's own row,
 bias_vref_spread. The planted fault, which draws R_REF's right dummy as an
 eleventh segment, is refused by LVS (R_REF 500.5 um long against 455 um).
 The row holds the standard deviation of VREF over 30 fixed-seed samples to
@@ -350,11 +352,11 @@ of the smallest M4 margin that the zero bench prints (325 mV at ss_hot).
 ==========  ============  ==========  ================
 Corner      VREF, mean    VREF sigma  M8 copy, mean
 ==========  ============  ==========  ================
-tt          599.7 mV      4.81 mV     1102 uA
-ss_hot      669.0 mV      4.46 mV     1054 uA
-ss_hot_bcs  548.8 mV      3.81 mV     1054 uA
-ss_cold     648.4 mV      5.66 mV     1053 uA
-ff_cold     536.2 mV      5.02 mV     1138 uA
+tt          600.5 mV      4.58 mV     1104 uA
+ss_hot      669.8 mV      4.16 mV     1056 uA
+ss_hot_bcs  549.5 mV      3.54 mV     1056 uA
+ss_cold     649.3 mV      5.48 mV     1055 uA
+ff_cold     536.9 mV      4.84 mV     1141 uA
 ==========  ============  ==========  ================
 
 In ``signoff/receiver.toml`` the bias is listed with its layout, so every
@@ -421,9 +423,10 @@ The TIA (``tia``: M_TIA and M8, RF and the 10 kOhm leg with CF and C_leg,
 the dark-offset sink and its 2.4 pF capacitor, the TG and the RANGE decoder)
 is drawn by ``layout/tia.py`` in the same way as the core, from the kit's
 PCells. ``make layout`` writes ``build/gds/tia.gds`` with the top cell
-``tia``. The TIA measured 93.0 um by 102.3 um (9,513 um2) before RANGE_ON
-got its 10 kOhm and 1 pF filter; with it, ``signoff run signoff/tia.toml``
-reports 13,272 um2 (run of commit 8fdf20e).
+``tia``. It measures 129.0 um by 102.9 um, and ``signoff run
+signoff/tia.toml`` reports 13,272 um2 (``.ci/run`` on a clean clone of
+commit b2bf2e9). The RANGE_ON filter (10 kOhm and 1 pF) is placed at the
+lower left.
 
 The script reads every size from ``cells/tia.sp``. It stops with a message
 when a finger count, the number of RF or leg segments or the number of sink
@@ -558,15 +561,16 @@ shared in power between the TIA and the conveyor.
 ===========  ==========================================
 Corner       tia_ratio_spread (sigma/mean, 30 samples)
 ===========  ==========================================
-tt           0.124%
-ss_hot       0.123%
-ss_hot_bcs   0.123%
-ss_cold      0.124%
-ff_cold      0.125%
+tt           0.121%
+ss_hot       0.119%
+ss_hot_bcs   0.119%
+ss_cold      0.120%
+ff_cold      0.121%
 ===========  ==========================================
 
-These come from ``signoff run signoff/tia.toml`` in ``.ci/run``, which
-ends in SIGNOFF PASS, on the extracted TIA with M8 in twenty fingers. With
+These come from ``signoff run signoff/tia.toml`` in ``.ci/run`` on a clean
+clone of commit b2bf2e9, which ends in SIGNOFF PASS, on the extracted TIA
+with M8 in twenty fingers. With
 M8 as a hundred 2 um units the same run read 0.105 to 0.109%. The mean
 ratio of the TIA alone over the 30 samples is 4.740 at tt, not five,
 because the chain's ratio also holds the conveyor's gain difference
@@ -580,11 +584,11 @@ README's table names):
 ===========  ==========================  ===========================
 Corner       zt_ratio, mean +- 3 sigma   dvout0_mv, mean +- 3 sigma
 ===========  ==========================  ===========================
-tt           4.937 to 5.060              -29.0 to 27.0
-ss_hot       4.959 to 5.066              -26.9 to 23.2
-ss_hot_bcs   5.007 to 5.116              -21.9 to 19.4
-ss_cold      4.879 to 5.015              -35.3 to 31.3
-ff_cold      4.921 to 5.059              -30.6 to 28.4
+tt           4.949 to 5.051              -30.9 to 29.1
+ss_hot       4.971 to 5.058              -28.7 to 25.2
+ss_hot_bcs   5.019 to 5.107              -23.4 to 21.1
+ss_cold      4.892 to 5.006              -37.4 to 33.7
+ff_cold      4.934 to 5.050              -32.5 to 30.5
 ===========  ==========================  ===========================
 
 Both stay within their limits (4.85 to 5.15, and 50 mV) at every corner.

@@ -80,23 +80,23 @@ Results
 -------
 
 The model bench of the receiver's sign-off run (``signoff run
-signoff/receiver.toml`` in ``.ci/run``, the run that the README's table
-names), with all three blocks extracted:
+signoff/receiver.toml`` in ``.ci/run`` on a clean clone of commit b2bf2e9,
+the run that the README's table names), with all three blocks extracted:
 
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 Corner      bw50 (MHz)      bw10 (MHz)      overshoot (%)         noise50 (nA)
 ----------  --------------  --------------  --------------------  --------------
 \           model   chain   model   chain   50 kOhm    10 kOhm    model   chain
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
-tt          81.17   82.81   195.78  190.98  4.03       9.40       27.16   27.49
-ss_hot      64.81   66.92   157.60  152.58  3.46       8.37       28.91   29.25
-ss_hot_bcs  79.79   80.65   185.74  179.47  6.81       11.77      29.41   29.63
-ss_cold     74.73   75.76   185.86  180.87  1.47       6.80       24.74   25.08
-ff_cold     98.01   99.13   234.48  229.04  4.65       10.36      25.52   25.76
+tt          93.08   94.37   207.71  202.94  7.05       11.52      26.98   27.17
+ss_hot      74.54   76.10   167.66  162.44  6.22       10.42      28.69   28.85
+ss_hot_bcs  88.65   88.45   194.56  188.16  9.61       13.62      29.14   29.21
+ss_cold     88.93   90.29   200.07  194.92  4.60       9.11       24.60   24.79
+ff_cold     111.54  112.23  247.61  242.32  7.71       12.39      25.38   25.51
 ==========  ======  ======  ======  ======  =========  =========  ======  ======
 
-The bandwidth error on the 50 kOhm range is 2.0% at tt, 3.1% at ss_hot,
-1.1% at ss_hot_bcs, 1.4% at ss_cold and 1.1% at ff_cold.
+The bandwidth error on the 50 kOhm range is 1.4% at tt, 2.1% at ss_hot,
+0.2% at ss_hot_bcs, 1.5% at ss_cold and 0.6% at ff_cold.
 The chain's overshoot comes from the step bench and is not read here, so
 the overshoot columns are the model's alone. With the three blocks
 extracted the model bench takes 2 to 4 minutes a corner (its two decks on

@@ -9,9 +9,10 @@ Fix: bias multiplies IREF by twenty into the PMOS diode at VB (200 uA) and
 puts 1.5 pF from VB to VDD. VB now settles within 20 ns of an edge, and the
 slow part of the tail is at most 0.02% from 30 ns after an edge.
 
-Status: on the 50 kOhm range the step bench still reads 0.21% (ss_hot) and
-0.26% (ss_hot_bcs) at 20 ns. That is the chain's own settling, a ring near
-125 MHz that passes through 0.6% at 15 ns and 0.08% at 22 ns, not a bias
-node. The 10 kOhm range reads at most 0.03%. The attempts are listed in
-"VREF recovery seen through the 4 to 5 mirror", and signoff/pending keeps
-step_tail_slow_hot open.
+Status: with CF at 25 fF and all three blocks extracted (the step bench of
+the run of commit b2bf2e9), the 50 kOhm range reads 0.42% (ss_hot) and
+0.30% (ss_hot_bcs) at 20 ns. That is the chain's own settling, a ring that
+passes through 1.2% at 15 ns and 0.18% at 22 ns at ss_hot and is below
+0.02% from 25 ns, not a bias node. The 10 kOhm range reads 0.095 to
+0.100%. The attempts are listed in "VREF recovery seen through the 4 to
+5 mirror", and signoff/pending keeps step_tail_slow_hot open.

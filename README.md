@@ -36,47 +36,47 @@ Worst of the five corners (tt; ss at 125 C and 2.7 V with wcs and with bcs
 passives; ss at -40 C and 2.7 V; ff at -40 C and 3.6 V). Mismatch rows take
 30 fixed-seed samples at every corner. The Run column names the
 configuration whose `signoff run` gave the figure, in `.ci/run` on a clean
-clone of commit 03fb9a3 (38.8 minutes on 8 cores). In the receiver's run
+clone of commit b2bf2e9 (58.3 minutes on 8 cores). In the receiver's run
 all three blocks are extracted from their layouts.
 
 | Row | Limit | Worst | Where | Run | Source |
 |---|---|---|---|---|---|
-| Bandwidth, 50 kOhm, lowest of dark, half and full scale | at least 40 MHz (60 stretch) | 66.9 MHz | ss_hot | receiver | three blocks extracted |
-| Bandwidth, 10 kOhm | at least 100 MHz | 152.6 MHz | ss_hot | receiver | three blocks extracted |
-| Overshoot, 50 kOhm | at most 15 % | 8.0 % | ss_hot_bcs | receiver | three blocks extracted |
-| Overshoot, 10 kOhm | at most 15 % | 11.2 % | ss_hot_bcs | receiver | three blocks extracted |
-| Input-referred noise, 10 Hz to 40 MHz, 50 kOhm | at most 150 nA (100 stretch) | 29.6 nA | ss_hot_bcs | receiver | three blocks extracted |
-| Transimpedance ratio, 3 sigma of 30 samples | 4.85 to 5.15 | 4.879 to 5.116 | ss_cold (low), ss_hot_bcs (high) | receiver | three blocks extracted |
+| Bandwidth, 50 kOhm, lowest of dark, half and full scale | at least 40 MHz (60 stretch) | 76.1 MHz | ss_hot | receiver | three blocks extracted |
+| Bandwidth, 10 kOhm | at least 100 MHz | 162.4 MHz | ss_hot | receiver | three blocks extracted |
+| Overshoot, 50 kOhm | at most 15 % | 11.5 % | ss_hot_bcs | receiver | three blocks extracted |
+| Overshoot, 10 kOhm | at most 15 % | 12.9 % | ss_hot_bcs | receiver | three blocks extracted |
+| Input-referred noise, 10 Hz to 40 MHz, 50 kOhm | at most 150 nA (100 stretch) | 29.2 nA | ss_hot_bcs | receiver | three blocks extracted |
+| Transimpedance ratio, 3 sigma of 30 samples | 4.85 to 5.15 | 4.892 to 5.107 | ss_cold (low), ss_hot_bcs (high) | receiver | three blocks extracted |
 | Transimpedance, 50 kOhm | 37.5 to 62.5 kOhm | 42.2 to 52.0 kOhm | ff_cold (lowest) | receiver | three blocks extracted |
 | Transimpedance, 10 kOhm | 7.5 to 12.5 kOhm | 8.37 to 10.36 kOhm | ss_hot_bcs (lowest) | receiver | three blocks extracted |
-| Zero-light difference, 3 sigma of 30 samples | within 50 mV | -35.3 to 31.3 mV | ss_cold | receiver | three blocks extracted |
+| Zero-light difference, 3 sigma of 30 samples | within 50 mV | -37.4 to 33.7 mV | ss_cold | receiver | three blocks extracted |
 | Supply power, worse range, dark or full scale | at most 10 mW | 6.23 mW | tt | receiver | three blocks extracted |
 | PRBS7 bit errors, both ranges | 0 | 0 | every corner | receiver | three blocks extracted |
-| TIA phase margin, 50 / 10 kOhm | at least 45 deg | 79.3 / 63.2 deg | ss_hot_bcs | receiver | three blocks extracted |
+| TIA phase margin, 50 / 10 kOhm | at least 45 deg | 70.5 / 59.6 deg | ss_hot_bcs | receiver | three blocks extracted |
 | Conveyor loop gain, every sample | at most 0.9 | 0.315 | ss_hot_bcs | receiver | three blocks extracted |
-| VREF follower phase margin | at least 45 deg | 73.4 deg | ss_hot_bcs | receiver | three blocks extracted |
-| Start-up after a 10 us ramp, or IREF 10 us late | at most 20 us | 10.8 us | ss_cold | receiver | three blocks extracted |
-| Model against transistors, 50 kOhm bandwidth | at most 15 % | 3.1 % | ss_hot | receiver | model and three blocks extracted |
-| Model's 50 kOhm bandwidth (project row, guards the model's fault) | at least 40 MHz | 64.8 MHz | ss_hot | receiver | model |
-| Overload recovery (project row, stretch) | at most 100 ns | 20.7 ns | ss_hot | receiver | three blocks extracted |
-| Settling after a RANGE change (project row, stretch) | at most 200 ns | 177.3 ns | ss_hot | receiver | three blocks extracted |
+| VREF follower phase margin | at least 45 deg | 73.2 deg | ss_hot_bcs | receiver | three blocks extracted |
+| Start-up after a 10 us ramp, or IREF 10 us late | at most 20 us | 10.7 us | ss_hot | receiver | three blocks extracted |
+| Model against transistors, 50 kOhm bandwidth | at most 15 % | 2.1 % | ss_hot | receiver | model and three blocks extracted |
+| Model's 50 kOhm bandwidth (project row, guards the model's fault) | at least 40 MHz | 74.5 MHz | ss_hot | receiver | model |
+| Overload recovery (project row, stretch) | at most 100 ns | 21.9 ns | tt | receiver | three blocks extracted |
+| Settling after a RANGE change (project row, stretch) | at most 200 ns | 190.2 ns | ss_hot | receiver | three blocks extracted |
 | OUT beyond its end values, RANGE swept (project row) | at most 10 mV | 0.006 mV | ss_hot_bcs | receiver | three blocks extracted |
-| M_TIA margin, 30 samples (project row) | at least 0 mV | 240.0 mV | ss_hot | receiver | three blocks extracted |
-| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 166.8 / 246.2 / 78.3 mV | ss_hot, ss_hot, ss_cold | receiver | three blocks extracted |
-| VREF follower margin, 30 samples (project row) | at least 0 mV | 305.0 mV | ss_hot | receiver | three blocks extracted |
+| M_TIA margin, 30 samples (project row) | at least 0 mV | 251.2 mV | ss_hot | receiver | three blocks extracted |
+| M6c / M7c / M7 margins, 30 samples (project rows) | at least 0 mV | 164.4 / 236.7 / 77.2 mV | ss_hot, ss_hot, ss_cold | receiver | three blocks extracted |
+| VREF follower margin, 30 samples (project row) | at least 0 mV | 303.9 mV | ss_hot | receiver | three blocks extracted |
 | Core's dark difference, sigma of 30 samples (project row) | at most 16.7 mV | 13.3 mV | ff_cold | core | extracted core |
-| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.125 % | ff_cold | tia | extracted TIA |
-| VREF, sigma of 30 samples (project row) | at most 10 mV | 5.66 mV | ss_cold | bias | extracted bias |
-| DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 13,272 / 39,819 um2 (the TIA with its RANGE_ON filter, run of 8fdf20e) |  | core, tia, bias | layout |
+| TIA's own ratio spread, sigma/mean of 30 samples (project row) | at most 0.35 % | 0.121 % | ff_cold | tia | extracted TIA |
+| VREF, sigma of 30 samples (project row) | at most 10 mV | 5.48 mV | ss_cold | bias | extracted bias |
+| DRC, LVS, extraction of core / TIA / bias | pass | pass; 14,872 / 13,272 / 39,819 um2 |  | core, tia, bias | layout |
 | PRBS15 eye at 100 Mb/s, 2 uA on 50 kOhm (record, no limit) |  | Q 19.4, opening 80.5 % | ss_hot_bcs | `make eyes` | model, fitted on the core extracted and the TIA and bias as schematics |
-| rx -3 dB bandwidth, 50 kOhm, data path on OUT (project row) | at least 70 MHz | 71.6 MHz | ss_hot | receiver (sim) | front end extracted, data path schematic |
-| VDD to OUT, 1 to 30 MHz, both ranges, package (project row, open) | at most -20 dB | -5.8 dB | ss_cold | receiver (sim) | front end extracted, data path schematic |
-| VDD to OUT at 100 MHz (project row, open) | at most -10 dB | +1.8 dB | ss_cold | receiver (sim) | front end extracted, data path schematic |
-| rx supply power, RXD 1010 at 100 Mb/s into 1 pF (project row) | at most 10 mW | 8.12 mW | tt | receiver (sim) | front end extracted, data path schematic |
-| RXD threshold against the eye's centre, 2 uA p-p, no mismatch (project row) | within 5 mV | +2.1 to +4.4 mV | ss_hot_bcs | receiver (sim) | data path schematic |
-| RXD duty-cycle distortion, no mismatch (project row) | at most 1 ns | 0.22 ns | ff_cold | receiver (sim) | data path schematic |
-| LOS assert level, 50 kOhm, no mismatch (project row) | 0.8 to 1.2 uA | 0.90 to 1.13 uA | ss_hot_bcs, ss_cold | receiver (sim) | data path schematic |
-| LOS hysteresis, no mismatch (project row) | 1.4 to 1.5 | 1.41 to 1.48 | ss_cold, ss_hot_bcs | receiver (sim) | data path schematic |
+| rx -3 dB bandwidth, 50 kOhm, data path on OUT (project row) | at least 70 MHz | 71.6 MHz | ss_hot | receiver | front end extracted, data path schematic |
+| VDD to OUT, 1 to 30 MHz, both ranges, package (project row, open) | at most -20 dB | -5.8 dB | ss_cold | receiver | front end extracted, data path schematic |
+| VDD to OUT at 100 MHz (project row, open) | at most -10 dB | +1.8 dB | ss_cold | receiver | front end extracted, data path schematic |
+| rx supply power, RXD 1010 at 100 Mb/s into 1 pF (project row) | at most 10 mW | 8.12 mW | tt | receiver | front end extracted, data path schematic |
+| RXD threshold against the eye's centre, 2 uA p-p, no mismatch (project row) | within 5 mV | +2.1 to +4.4 mV | ss_hot_bcs | receiver | data path schematic |
+| RXD duty-cycle distortion, no mismatch (project row) | at most 1 ns | 0.22 ns | ff_cold | receiver | data path schematic |
+| LOS assert level, 50 kOhm, no mismatch (project row) | 0.8 to 1.2 uA | 0.90 to 1.13 uA | ss_hot_bcs, ss_cold | receiver | data path schematic |
+| LOS hysteresis, no mismatch (project row) | 1.4 to 1.5 | 1.41 to 1.48 | ss_cold, ss_hot_bcs | receiver | data path schematic |
 | RXD bit errors, PRBS7, 2 uA p-p on 50 kOhm (project row, outside CI) | 0 | 0 | every corner | make datapath (sim) | front end extracted, data path schematic |
 | RXD edges into 1 pF, 10 to 90 % (project row, outside CI) | at most 1.5 ns | 0.88 ns | ss_hot | make datapath (sim) | front end extracted, data path schematic |
 | LOS assert level, 50 / 10 kOhm (project rows, outside CI) | 0.8 to 1.2 / 4 to 6 uA | 1.02 to 1.10 / 4.93 to 5.35 uA |  | make datapath (sim) | front end extracted, data path schematic |
@@ -87,25 +87,14 @@ all three blocks are extracted from their layouts.
 | RANGE changed under 10 uA p-p: LOS changes, RXD errors end after (project rows, outside CI) | at most 1; at most 2 us | 0; 0.29 us | ss_hot (ss_cold stopped, tt and ff_cold not run) | make datapath (sim) | front end extracted, data path schematic |
 | RXD threshold, mean and 3 sigma of 28 samples at tt (project row, outside CI) | within 5 mV | -7.0 to +11.7 mV (missed) | tt | make datapath (sim) | data path schematic |
 
-The front end's rows above come from the run of commit 03fb9a3. Since then
-CF went from 32 to 25 fF and two supply filters were added (see "Data path"
-in the architecture notes). `.ci/run` on a clean clone of commit 8fdf20e
-(38.7 minutes on 8 cores) met every locked row again on the three extracted
-blocks: 50 kOhm bandwidth 76.1 MHz and 10 kOhm 162.4 MHz (ss_hot),
-overshoot 11.5 and 12.9 % (ss_hot_bcs), noise 29.2 nA, zt_ratio 4.8915 at
-3 sigma (ss_cold), zero-light -37.4 to 33.7 mV, TIA margins 70.5 and
-59.6 deg, start-up 10.7 us and model agreement 2.05 %. That run's receiver
-ended in SIGNOFF FAIL on a stale probe in the overload bench and two fault
-patches that no longer applied, all mended since. Rows marked
-(sim) come from `signoff sim` runs of the data path's benches on the data
-path's last change; the first eight are also rows of the receiver's
-sign-off, the others run by `make datapath` only, since they take about
-four CPU-hours. What is still open stands in `signoff/pending`, which CI
-prints: the supply rejection of the 50 kOhm range, the data path's rows
-outside CI, the 30-sample threshold error, the 50 kOhm step's tail, and
-the kit deck's gaps that the project's own rule check covers. Only a last
-line of SIGNOFF PASS is signed off; with the open rows the receiver's run
-ends in SIGNOFF OPEN. The short benches' runs at seven crossings of process,
+Rows marked (sim) come from `signoff sim` runs of the data path's benches
+that `make datapath` makes on the data path's last change, since they take
+about four CPU-hours. What is still open stands in `signoff/pending`, which
+CI prints: the supply rejection of the 50 kOhm range, the data path's rows
+outside CI, the 30-sample threshold error, the 50 kOhm step's tail, and the
+kit deck's gaps that the project's own rule check covers. Only a last line
+of SIGNOFF PASS is signed off; with the open rows the receiver's run ends
+in SIGNOFF OPEN. The short benches' runs at seven crossings of process,
 temperature, supply and passives (`doc/crossings.rst`) and the eye records
 (`doc/eyes.rst`) were made before the TIA and bias were drawn and have not
 been run again. The datasheet is `doc/datasheet.rst`.
