@@ -87,9 +87,9 @@ all three blocks are extracted from their layouts.
 | RANGE changed under 10 uA p-p: LOS changes, RXD errors end after (project rows, outside CI) | at most 1; at most 2 us | 0; 0.29 us | ss_hot (ss_cold stopped, tt and ff_cold not run) | make datapath (sim) | front end extracted, data path schematic |
 | RXD threshold, mean and 3 sigma of 28 samples at tt (project row, outside CI) | within 5 mV | -7.0 to +11.7 mV (missed) | tt | make datapath (sim) | data path schematic |
 
-Rows marked (sim) come from `signoff sim` runs of the data path's benches
-that `make datapath` makes on the data path's last change, since they take
-about four CPU-hours. What is still open stands in `signoff/pending`, which
+Rows marked (sim) come from the `signoff sim` runs of `make datapath` on
+the data path's last change, which take about four CPU-hours and stay out
+of CI. What is still open stands in `signoff/pending`, which
 CI prints: the supply rejection of the 50 kOhm range, the data path's rows
 outside CI, the 30-sample threshold error, the 50 kOhm step's tail, and the
 kit deck's gaps that the project's own rule check covers. Only a last line
